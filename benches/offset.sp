@@ -1,0 +1,94 @@
+Summer-plus-slicer offset at the summer input, by bisection on the decision
+.include ../circuits/summer.sp
+.include ../circuits/tap_dac.sp
+.include ../circuits/slicer.sp
+.include ../circuits/sr_latch.sp
+.include ../circuits/clock_buffer.sp
+.include ../circuits/dfe_loop.sp
+
+.param vcm = {vdd - 0.18}
+.param vin = 0
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vss vss 0 0
+
+* bias currents, PTAT as the bias block gives them
+bsum vdda isum i = 20u*(temper+273.15)/300.15
+rsum vdda isum 1meg
+bdac vdda idac i = 10u*(temper+273.15)/300.15
+rdac vdda idac 1meg
+
+* summer input through the post-amplifier's load resistors
+vinp srcp 0 dc {vcm + vin/2}
+vinn srcn 0 dc {vcm - vin/2}
+xrp srcp inp vss sky130_fd_pr__res_high_po w=2.85 l=4.1
+xrn srcn inn vss sky130_fd_pr__res_high_po w=2.85 l=4.1
+
+* one sampling edge behind 50 ohm, held high so a slow decision completes
+vclk clksrc 0 pulse(0 {vdd} 975p 50p 50p 950p 100n)
+rclk clksrc clk 50
+
+* tap off, so the previous decision does not matter
+vt4 tap4 0 0
+vt3 tap3 0 0
+vt2 tap2 0 0
+vt1 tap1 0 0
+vt0 tap0 0 0
+
+xdfe inp inn clk tap4 tap3 tap2 tap1 tap0 isum idac dout vdda vddd vss dfe_loop
+cdout dout vss 20f
+
+.control
+set num_threads=1
+save xdfe.sb xdfe.rb
+set low = -30m
+set high = 31m
+
+* the decision must differ at the ends of the range
+foreach end $low $high
+  alterparam vin = $end
+  reset
+  tran 2p 1.9n
+  let set_side = v(xdfe.rb)[length(time) - 1] - v(xdfe.sb)[length(time) - 1]
+  if abs(set_side) < 0.5
+    echo "no decision at $end V"
+    quit 1
+  end
+  if $end < 0
+    if set_side > 0
+      echo "the offset is beyond -30 mV"
+      quit 1
+    end
+  else
+    if set_side < 0
+      echo "the offset is beyond +31 mV"
+      quit 1
+    end
+  end
+end
+
+* bisection to 0.06 mV; a point the slicer cannot resolve within 0.9 ns is the trip point
+repeat 10
+  let middle = ($low + $high) / 2
+  set middle = $&middle
+  alterparam vin = $middle
+  reset
+  tran 2p 1.9n
+  let set_side = v(xdfe.rb)[length(time) - 1] - v(xdfe.sb)[length(time) - 1]
+  if abs(set_side) < 0.5
+    set low = $middle
+    set high = $middle
+  else
+    if set_side > 0
+      set high = $middle
+    else
+      set low = $middle
+    end
+  end
+end
+let offset = ($low + $high) / 2 / 1m
+echo "offset_mv = $&offset"
+.endc
+.end

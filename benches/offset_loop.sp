@@ -1,0 +1,33 @@
+Offset-cancellation loop gain by double injection at the sink drain, receiver loads
+.include ../circuits/bias.sp
+.include ../circuits/tia.sp
+.include ../circuits/tia_dummy.sp
+.include ../circuits/postamp.sp
+.include ../circuits/offset_loop.sp
+.include ../circuits/summer.sp
+.include ../circuits/tap_dac.sp
+.include ../circuits/slicer.sp
+.include ../circuits/sr_latch.sp
+.include ../circuits/clock_buffer.sp
+.include ../circuits/dfe_loop.sp
+.include open_receiver.sp
+
+.include quiet_inputs.sp
+
+* probe: the loop returns at the sink drain and continues into the TIA input
+vprobe iin sink dc 0 ac 1
+iprobe 0 sink dc 0 ac 0
+
+xrx iin iin sink clk ibias tap4 tap3 tap2 tap1 tap0 dout vdda vddd vss open_receiver
+
+.control
+set num_threads=1
+ac dec 40 10 100meg
+wrdata run1.txt v(sink) v(iin)
+wrdata lowpass.txt v(xrx.xoffset.sg) v(xrx.pa_p) v(xrx.pa_n)
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 40 10 100meg
+wrdata run2.txt i(vprobe)
+.endc
+.end

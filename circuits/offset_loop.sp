@@ -1,0 +1,39 @@
+* Offset-cancellation loop
+.subckt offset_loop pa_p pa_n iin iloop vdda vss
+
+* input low-pass and level shift
+* The dividers drop the common mode to 0.8 of the post-amplifier level, so the
+* input pair stays saturated at ss_cold, where pa_p and pa_n sit within 0.1 V of vdda.
+xrinp pa_p inp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
+xrdnp inp vss vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 800 kohm
+xcinp inp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF and the gate: 1 MHz
+xrinn pa_n inn vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrdnn inn vss vss sky130_fd_pr__res_high_po w=0.35 l=800
+xcinn inn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* tail
+xnbias iloop iloop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA from the bias block
+xntail tail iloop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1
+
+* input pair
+xninp dp inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 25 um2: 1 mV sigma
+xninn dn inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* PMOS loads and mirrors
+xpldp dp dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
+xpldn dn dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpout ota dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1
+xpmir mir dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* NMOS mirror
+xnmir mir mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnout ota mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dominant low-pass
+xrdom ota sg vss sky130_fd_pr__res_high_po w=0.35 l=1200 $ 1.2 Mohm
+xcdom sg vss sky130_fd_pr__cap_mim_m3_1 w=134 l=134 $ 36 pF: 3.7 kHz, under 5 kHz at the fast corners
+
+* current sink
+xnsink iin sg snk vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drain at the TIA input
+xrsink snk vss vss sky130_fd_pr__res_high_po w=0.35 l=5.3 $ 6 kohm: gm near 60 uS
+.ends offset_loop

@@ -1,0 +1,81 @@
+"""Integrated noise of each generator, from an ngspice ASCII rawfile of the noise2 plot."""
+from pathlib import Path
+
+import numpy as np
+
+from .spice import SimulationError
+
+
+def read_ascii_raw(path):
+    """Vectors of one plot of an ASCII rawfile, as a dict of numpy arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError("no rawfile %s" % path)
+    lines = path.read_text().splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        complex_values = "complex" in header.get("Flags", "")
+    except (KeyError, ValueError) as error:
+        raise SimulationError("rawfile %s has no readable header" % path) from error
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise SimulationError("garbled variable line in %s: %r" % (path, line))
+        names.append(fields[1])
+    values_at = index + 1 + count
+    if len(names) != count or values_at >= len(lines) or not lines[values_at].startswith("Values:"):
+        raise SimulationError("rawfile %s has %d of %d variables" % (path, len(names), count))
+    numbers = []
+    for line in lines[values_at + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        numbers.append(fields[-1])
+    if len(numbers) != count * points:
+        raise SimulationError("rawfile %s has %d values, expected %d" % (path, len(numbers), count * points))
+    try:
+        if complex_values:
+            parsed = [complex(*map(float, text.split(","))) for text in numbers]
+        else:
+            parsed = [float(text) for text in numbers]
+    except (TypeError, ValueError) as error:
+        raise SimulationError("garbled value in %s" % path) from error
+    table = np.array(parsed).reshape(points, count)
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def shares(totals, prefix="onoise_total.", top="xrx"):
+    """Output noise (V rms) of each block under the top instance, by root-sum-square of its devices.
+
+    A generator's parts (a MOS's id, 1overf, rg ...) are skipped where the device's own total is there.
+    The shares must add up, in power, to the total output noise within 5%.
+    """
+    if "onoise_total" not in totals:
+        raise SimulationError("no onoise_total among the vectors")
+    devices = {name[len(prefix):]: float(value[0]) for name, value in totals.items()
+               if name.startswith(prefix)}
+    if not devices:
+        raise SimulationError("no noise generators among the vectors")
+    blocks = {}
+    for device, value in devices.items():
+        parent = device.rsplit(".", 1)[0]
+        if parent in devices:
+            continue
+        parts = device.split(".")
+        block = "bench"
+        if top in parts and parts.index(top) + 1 < len(parts):
+            block = parts[parts.index(top) + 1].lstrip("x")
+        blocks[block] = blocks.get(block, 0.0) + value ** 2
+    total = float(totals["onoise_total"][0]) ** 2
+    if abs(sum(blocks.values()) - total) > 0.05 * total:
+        raise SimulationError("block shares (%.3g V2) do not add up to the total (%.3g V2)"
+                              % (sum(blocks.values()), total))
+    return {block: np.sqrt(power) for block, power in blocks.items()}
