@@ -29,6 +29,23 @@ echo "pa_common_v = $&pa_common"
 echo "slicer_common_v = $&slicer_common"
 echo "residual_mv = $&residual"
 
+* saturation margin of the TIA and post-amplifier devices, vds - vdsat
+let margin_tia_n = @m.xrx.xtia.xmn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrx.xtia.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_tia_p = abs(@m.xrx.xtia.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xtia.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_load_n = @m.xrx.xtia.xln.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrx.xtia.xln.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_load_p = abs(@m.xrx.xtia.xlp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrx.xtia.xlp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_post_p = @m.xrx.xpost.xmp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrx.xpost.xmp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margin_post_n = @m.xrx.xpost.xmn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xrx.xpost.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let margins = vector(6)
+let margins[0] = margin_tia_n
+let margins[1] = margin_tia_p
+let margins[2] = margin_load_n
+let margins[3] = margin_load_p
+let margins[4] = margin_post_p
+let margins[5] = margin_post_n
+let margin = vecmin(margins) / 1m
+echo "sat_margin_mv = $&margin"
+
 ac dec 40 10k 5g
 let zt = vdb(xrx.xdfe.outp, xrx.xdfe.outn)
 let ztia = vdb(xrx.vtia)

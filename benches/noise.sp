@@ -24,7 +24,7 @@ let zt_mid = abs(v(xrx.xdfe.outp) - v(xrx.xdfe.outn))
 set zt_mid = $&zt_mid
 set filetype=ascii
 write midband.raw v(xrx.xdfe.outp) v(xrx.xdfe.outn)
-noise v(xrx.xdfe.outp,xrx.xdfe.outn) ipd dec 40 10k 1.25g
+noise v(xrx.xdfe.outp,xrx.xdfe.outn) ipd dec 40 10k 1.25g 1
 setplot noise2
 let in_rms = onoise_total / $zt_mid / 1n
 echo "in_rms_na = $&in_rms"

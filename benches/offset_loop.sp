@@ -18,7 +18,7 @@ Offset-cancellation loop gain by double injection at the sink drain, receiver lo
 vprobe iin sink dc 0 ac 1
 iprobe 0 sink dc 0 ac 0
 
-xrx iin iin sink clk ibias tap4 tap3 tap2 tap1 tap0 dout vdda vddd vss open_receiver
+xrx iin iin dummy_in dummy_in sink clk ibias tap4 tap3 tap2 tap1 tap0 dout vdda vddd vss open_receiver
 
 .control
 set num_threads=1

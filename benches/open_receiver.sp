@@ -1,9 +1,9 @@
-* Receiver with its two analog loops brought out for probing
-.subckt open_receiver iin tia_fb sink clk ibias tap4 tap3 tap2 tap1 tap0 dout vdda vddd vss
+* Receiver with its analog loops brought out for probing
+.subckt open_receiver iin tia_fb dummy_in dummy_fb sink clk ibias tap4 tap3 tap2 tap1 tap0 dout vdda vddd vss
 
 xbias ibias isum idac iloop vdda vss bias
 xtia iin vtia tia_fb vdda vss tia
-xdummy vref vdda vss tia_dummy
+xdummy vref dummy_in dummy_fb vdda vss tia_dummy
 xpost vtia vref pa_p pa_n vdda vss postamp
 xoffset pa_p pa_n sink iloop vdda vss offset_loop
 xdfe pa_p pa_n clk tap4 tap3 tap2 tap1 tap0 isum idac dout vdda vddd vss dfe_loop

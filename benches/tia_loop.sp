@@ -18,7 +18,7 @@ TIA loop gain by double injection at the feedback resistor, receiver loads
 vprobe iin fb dc 0 ac 1
 iprobe 0 fb dc 0 ac 0
 
-xrx iin fb iin clk ibias tap4 tap3 tap2 tap1 tap0 dout vdda vddd vss open_receiver
+xrx iin fb dummy_in dummy_in iin clk ibias tap4 tap3 tap2 tap1 tap0 dout vdda vddd vss open_receiver
 
 .control
 set num_threads=1

@@ -16,24 +16,31 @@ xnbias iloop iloop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 xntail tail iloop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1
 
 * input pair
-xninp dp inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 25 um2: 1 mV sigma
-xninn dn inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=2.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xninp dp inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 um2: under 1 mV sigma
+xninn dn inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS loads and mirrors
-xpldp dp dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
-xpldn dn dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpout ota dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1
-xpmir mir dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpldp dp dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA
+xpldn dn dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpout ota dp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1
+xpmir mir dn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS mirror
-xnmir mir mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnout ota mir vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnmir mir mir vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnout ota mir vss vss sky130_fd_pr__nfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dominant low-pass
 xrdom ota sg vss sky130_fd_pr__res_high_po w=0.35 l=1200 $ 1.2 Mohm
 xcdom sg vss sky130_fd_pr__cap_mim_m3_1 w=134 l=134 $ 36 pF: 3.7 kHz, under 5 kHz at the fast corners
 
+* start-up clamp
+* The diodes bypass the 1.2 Mohm resistor while the loop is far from balance, so
+* the OTA charges the 36 pF at its full output current after power-up. They are
+* off in normal operation.
+xnup sg ota ota vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xndn ota sg sg vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * current sink
-xnsink iin sg snk vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drain at the TIA input
-xrsink snk vss vss sky130_fd_pr__res_high_po w=0.35 l=5.3 $ 6 kohm: gm near 60 uS
+xnsink iin sg snk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate, so the degeneration holds to 1 GHz
+xrsink snk vss vss sky130_fd_pr__res_high_po w=0.35 l=11.3 $ 12 kohm: gm near 50 uS, within the noise share
 .ends offset_loop

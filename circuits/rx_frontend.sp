@@ -3,7 +3,7 @@
 
 xbias ibias isum idac iloop vdda vss bias
 xtia iin vtia iin vdda vss tia
-xdummy vref vdda vss tia_dummy
+xdummy vref dummy_in dummy_in vdda vss tia_dummy
 xpost vtia vref pa_p pa_n vdda vss postamp
 xoffset pa_p pa_n iin iloop vdda vss offset_loop
 xdfe pa_p pa_n clk tap4 tap3 tap2 tap1 tap0 isum idac dout vdda vddd vss dfe_loop

@@ -14,5 +14,7 @@ xln vtia vtia vss vss sky130_fd_pr__nfet_01v8_lvt w=1.12 l=0.6 ad=0.32 as=0.32 p
 xlp vtia vtia vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.24 l=1.4 ad=0.65 as=0.65 pd=5.06 ps=5.06 m={fingers} mult={fingers} $ inverter ratio, so the trip point is shared
 
 * feedback resistor
+* Its far end is the fb pin, which the top level ties to iin. The loop-gain bench
+* opens the loop there.
 xrf vtia fb vss sky130_fd_pr__res_high_po w=0.35 l=28.6 m={fingers} mult={fingers} $ 29 kohm a finger, 7.3 kohm in all: 6.1 kohm and 500 MHz closed loop
 .ends tia

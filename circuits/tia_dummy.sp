@@ -1,8 +1,9 @@
 * Dummy TIA
-.subckt tia_dummy vref vdda vss
+.subckt tia_dummy vref din fb vdda vss
 
 * one-finger core
-xcore din dout din vdda vss tia fingers=1
+* The top level ties fb to din; the loop-gain bench opens the loop there.
+xcore din dout fb vdda vss tia fingers=1
 xcin din vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, a quarter of the photodiode
 
 * reference low-pass

@@ -52,22 +52,30 @@ def read_ascii_raw(path):
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
-def shares(totals, prefix="onoise_total.", top="xrx"):
-    """Output noise (V rms) of each block under the top instance, by root-sum-square of its devices.
+def bare(name):
+    """A vector name without the v( ) or i( ) that a rawfile wraps it in."""
+    if len(name) > 3 and name[1] == "(" and name.endswith(")") and name[0] in "vi":
+        return name[2:-1]
+    return name
 
-    A generator's parts (a MOS's id, 1overf, rg ...) are skipped where the device's own total is there.
+
+def shares(totals, top="xrx"):
+    """Output noise (V rms) of each block under the top instance, by root-sum-square of its generators.
+
+    ngspice names a generator's total onoise_total.m.x1.m1 (MOS) or onoise_total_r.x1.r1 (resistor),
+    and its parts m1.id, m1.1overf or r1_thermal; a part is skipped where its generator is there.
     The shares must add up, in power, to the total output noise within 5%.
     """
+    totals = {bare(name): value for name, value in totals.items()}
     if "onoise_total" not in totals:
         raise SimulationError("no onoise_total among the vectors")
-    devices = {name[len(prefix):]: float(value[0]) for name, value in totals.items()
-               if name.startswith(prefix)}
+    devices = {name[len("onoise_total") + 1:]: float(value[0]) for name, value in totals.items()
+               if name.startswith("onoise_total") and len(name) > len("onoise_total") + 1}
     if not devices:
         raise SimulationError("no noise generators among the vectors")
     blocks = {}
     for device, value in devices.items():
-        parent = device.rsplit(".", 1)[0]
-        if parent in devices:
+        if any(separator in device and device.rsplit(separator, 1)[0] in devices for separator in "._"):
             continue
         parts = device.split(".")
         block = "bench"

@@ -17,8 +17,8 @@ vinj dfb din dc 0 ac 1
 iinj vss din dc 0 ac 0
 
 * post-amplifier stand-in, reference side
-xpan pa_n vref vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
-xrln vdda pa_n vss sky130_fd_pr__res_high_po w=5.73 l=8.3
+xpan pa_n vref vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 0.3 of the TIA NMOS
+xrln vdda pa_n vss sky130_fd_pr__res_high_po w=5.73 l=8.3 $ 530 ohm
 
 .control
 set num_threads=1
@@ -40,21 +40,21 @@ let ti = -i(vinj)/(i(vinj)+1)
 let t = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
 let tmag = abs(t)
 let tph = cph(t)*180/pi
-meas ac tlow find tmag at=10meg
-meas ac ugf when tmag=1 fall=1
-meas ac phugf find tph when tmag=1 fall=1
-let loop_gain_db = db(tlow)
-let ugf_mhz = ugf/1e6
-let pm_deg = 180+phugf
+meas ac t_10meg find tmag at=10meg
+meas ac ugf_hz when tmag=1 fall=1
+meas ac ugf_phase_deg find tph when tmag=1 fall=1
+let loop_gain_db = db(t_10meg)
+let ugf_mhz = ugf_hz/1e6
+let pm_deg = 180+ugf_phase_deg
 echo "loop_gain_db = $&loop_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 
 let zt = abs(v(dout))
-meas ac zmid find zt at=10meg
-meas ac f3 when zt=zmid/sqrt(2) fall=last
-let zt_ohm = zmid
-let bw_mhz = f3/1e6
+meas ac zmid_ohm find zt at=10meg
+meas ac f3_hz when zt=zmid_ohm/sqrt(2) fall=last
+let zt_ohm = zmid_ohm
+let bw_mhz = f3_hz/1e6
 echo "zt_ohm = $&zt_ohm"
 echo "bw_mhz = $&bw_mhz"
 .endc

@@ -16,7 +16,7 @@ cpd iin vss 200f
 
 * front end
 xtia iin vtia iin vdda vss tia
-xdummy vref vdda vss tia_dummy
+xdummy vref dummy_in dummy_in vdda vss tia_dummy
 xloop pa_px pa_n iin iloop vdda vss offset_loop
 xbias ibias isum idac iloop vdda vss bias
 
@@ -25,9 +25,9 @@ vinj pa_p pa_px dc 0 ac 1
 iinj vss pa_px dc 0 ac 0
 
 * post-amplifier stand-in
-xpap pa_p vtia vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xpap pa_p vtia vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 0.3 of the TIA NMOS
 xpan pa_n vref vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
-xrlp vdda pa_p vss sky130_fd_pr__res_high_po w=5.73 l=8.3
+xrlp vdda pa_p vss sky130_fd_pr__res_high_po w=5.73 l=8.3 $ 530 ohm
 xrln vdda pa_n vss sky130_fd_pr__res_high_po w=5.73 l=8.3
 
 * summer and DAC bias loads
@@ -64,11 +64,11 @@ let ti = -i(vinj)/(i(vinj)+1)
 let t = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
 let tmag = abs(t)
 let tph = cph(t)*180/pi
-meas ac ugf when tmag=1 fall=1
-meas ac phugf find tph when tmag=1 fall=1
+meas ac ugf_hz when tmag=1 fall=1
+meas ac ugf_phase_deg find tph when tmag=1 fall=1
 let lg_db = db(tmag[0])
-let pm = 180+phugf
-let ugf_khz = ugf/1e3
+let pm = 180+ugf_phase_deg
+let ugf_khz = ugf_hz/1e3
 echo "lg_db = $&lg_db"
 echo "ugf_khz = $&ugf_khz"
 echo "pm_deg = $&pm"
@@ -77,12 +77,12 @@ echo "pm_deg = $&pm"
 setplot $vplot
 let hlp0 = hlp[0]
 let hrc0 = hrc[0]
-meas ac flp when hlp=hlp0/sqrt(2) fall=1
-meas ac frc when hrc=hrc0/sqrt(2) fall=1
-let corner_mhz = flp/1e6
-let rc_mhz = frc/1e6
-meas ac fdom when hdom=0.7071 fall=1
-let dom_khz = fdom/1e3
+meas ac flp_hz when hlp=hlp0/sqrt(2) fall=1
+meas ac frc_hz when hrc=hrc0/sqrt(2) fall=1
+let corner_mhz = flp_hz/1e6
+let rc_mhz = frc_hz/1e6
+meas ac fdom_hz when hdom=0.7071 fall=1
+let dom_khz = fdom_hz/1e3
 echo "corner_mhz = $&corner_mhz"
 echo "rc_mhz = $&rc_mhz"
 echo "dom_khz = $&dom_khz"
@@ -92,9 +92,9 @@ alter iinj acmag=0
 alter ipd acmag=1
 ac dec 50 1 100meg
 let zpa = abs(v(pa_p)-v(pa_n))
-meas ac zmid find zpa at=10meg
-meas ac fhp when zpa=zmid/sqrt(2) rise=1
-let hp_khz = fhp/1e3
+meas ac zmid_ohm find zpa at=10meg
+meas ac fhp_hz when zpa=zmid_ohm/sqrt(2) rise=1
+let hp_khz = fhp_hz/1e3
 echo "hp_khz = $&hp_khz"
 .endc
 .end

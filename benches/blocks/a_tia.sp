@@ -16,7 +16,7 @@ cpd iin vss 200f
 
 * front end
 xtia iin vtia fb vdda vss tia
-xdummy vref vdda vss tia_dummy
+xdummy vref dummy_in dummy_in vdda vss tia_dummy
 xloop pa_p pa_n iin iloop vdda vss offset_loop
 xbias ibias isum idac iloop vdda vss bias
 
@@ -25,9 +25,9 @@ vinj fb iin dc 0 ac 1
 iinj vss iin dc 0 ac 0
 
 * post-amplifier stand-in
-xpap pa_p vtia vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xpap pa_p vtia vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98 $ 0.3 of the TIA NMOS
 xpan pa_n vref vss vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
-xrlp vdda pa_p vss sky130_fd_pr__res_high_po w=5.73 l=8.3
+xrlp vdda pa_p vss sky130_fd_pr__res_high_po w=5.73 l=8.3 $ 530 ohm
 xrln vdda pa_n vss sky130_fd_pr__res_high_po w=5.73 l=8.3
 
 * summer and DAC bias loads
@@ -83,36 +83,36 @@ let ti = -i(vinj)/(i(vinj)+1)
 let t = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
 let tmag = abs(t)
 let tph = cph(t)*180/pi
-meas ac ugf when tmag=1 fall=1
-meas ac phugf find tph when tmag=1 fall=1
-let pm_deg = 180+phugf
-let ugf_mhz = ugf/1e6
-meas ac tlow find tmag at=10meg
-let loop_gain_db = db(tlow)
+meas ac ugf_hz when tmag=1 fall=1
+meas ac ugf_phase_deg find tph when tmag=1 fall=1
+let pm_deg = 180+ugf_phase_deg
+let ugf_mhz = ugf_hz/1e6
+meas ac t_10meg find tmag at=10meg
+let loop_gain_db = db(t_10meg)
 echo "loop_gain_db = $&loop_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_deg = $&pm_deg"
 
 let zt = abs(v(vtia))
-meas ac zmid find zt at=10meg
-meas ac f3 when zt=zmid/sqrt(2) fall=last
-let zt_ohm = zmid
+meas ac zmid_ohm find zt at=10meg
+meas ac f3_hz when zt=zmid_ohm/sqrt(2) fall=last
+let zt_ohm = zmid_ohm
 set ztval = "$&zt_ohm"
-let zt_dbohm = db(zmid)
-let bw_mhz = f3/1e6
-meas ac zmax max zt from=10meg to=20g
-let peak_db = db(zmax/zmid)
+let zt_dbohm = db(zmid_ohm)
+let bw_mhz = f3_hz/1e6
+meas ac zmax_ohm max zt from=10meg to=20g
+let peak_db = db(zmax_ohm/zmid_ohm)
 echo "zt_ohm = $&zt_ohm"
 echo "zt_dbohm = $&zt_dbohm"
 echo "bw_mhz = $&bw_mhz"
 echo "peak_db = $&peak_db"
 
 let zpa = abs(v(pa_p)-v(pa_n))
-meas ac zpamid find zpa at=10meg
-meas ac fpa when zpa=zpamid/sqrt(2) fall=last
-let pa_zt_dbohm = db(zpamid)
-set zpaval = "$&zpamid"
-let pa_bw_mhz = fpa/1e6
+meas ac zpamid_ohm find zpa at=10meg
+meas ac fpa_hz when zpa=zpamid_ohm/sqrt(2) fall=last
+let pa_zt_dbohm = db(zpamid_ohm)
+set zpaval = "$&zpamid_ohm"
+let pa_bw_mhz = fpa_hz/1e6
 echo "pa_zt_dbohm = $&pa_zt_dbohm"
 echo "pa_bw_mhz = $&pa_bw_mhz"
 
