@@ -82,7 +82,7 @@ def decides_one(common, folder, step, edge):
     final = decision[-1]
     if abs(final) < 0.5:
         return None, t, slicer, clock
-    return final > 0, t, slicer, clock
+    return bool(final > 0), t, slicer, clock
 
 
 def sampling_delay(common, folder):

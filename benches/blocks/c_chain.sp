@@ -51,7 +51,7 @@ foreach tag 130 110 145
   alterparam cmtag = $tag
   reset
   tran 1p 4.9n
-  meas tran rail avg v(vddslc) from=1n to=5n
+  meas tran rail avg v(vddslc) from=1n to=4.8n
   let half = rail/2
   let top = rail - 0.05
   let bottom = 0.05

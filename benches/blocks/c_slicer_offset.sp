@@ -42,10 +42,12 @@ let half = rail/2
 
 * first high decision, then the clk edge that sampled it
 let tdec = -1
+let tbuf = -1
+let tclk = -1
 meas tran tdec when v(dout)=$&half rise=1 td=2n
 meas tran tbuf when v(ck)=$&half rise=1 td=1n
 meas tran tclk when v(clk)=$&half rise=1 td=1n
-if tdec gt 0
+if (tdec gt 0) and (tbuf gt 0) and (tclk gt 0)
   let edge = floor((tdec - 0.5e-9)/0.8e-9)
   let tsample = 0.4e-9 + 0.8e-9*edge + (tbuf - tclk)
   let step = 2*0.015*0.8e-9/160e-9

@@ -33,6 +33,7 @@ cdout dout 0 20f
 set num_threads=1
 save xrx.xdfe.outp xrx.xdfe.outn
 tran 1p @TSTOP@
-wrdata slicer_input.txt v(xrx.xdfe.outp) - v(xrx.xdfe.outn)
+let slicer_diff = v(xrx.xdfe.outp) - v(xrx.xdfe.outn)
+wrdata slicer_input.txt slicer_diff
 .endc
 .end

@@ -33,6 +33,9 @@ cdout dout 0 20f
 set num_threads=1
 save dout xrx.xdfe.outp xrx.xdfe.outn vdda#branch vddd#branch
 tran 1p @TSTOP@
-wrdata prbs.txt v(dout) v(xrx.xdfe.outp) - v(xrx.xdfe.outn) -i(vdda) -i(vddd)
+let slicer_diff = v(xrx.xdfe.outp) - v(xrx.xdfe.outn)
+let analog_current = -i(vdda)
+let digital_current = -i(vddd)
+wrdata prbs.txt v(dout) slicer_diff analog_current digital_current
 .endc
 .end

@@ -39,6 +39,8 @@ cdout dout 0 20f
 set num_threads=1
 save clk xdfe.outp xdfe.outn xdfe.sb xdfe.rb
 tran 1p @TSTOP@
-wrdata sample.txt v(clk) v(xdfe.outp) - v(xdfe.outn) v(xdfe.rb) - v(xdfe.sb)
+let slicer_diff = v(xdfe.outp) - v(xdfe.outn)
+let decision = v(xdfe.rb) - v(xdfe.sb)
+wrdata sample.txt v(clk) slicer_diff decision
 .endc
 .end
