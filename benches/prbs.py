@@ -32,16 +32,8 @@ def fill(name, **values):
 
 
 def current_pwl(levels, start):
-    """PWL points of the photodiode current: the mean up to start, then one level a bit."""
-    points = [(0.0, MEAN)]
-    previous = MEAN
-    for index, level in enumerate(levels):
-        edge = start + index * UI
-        if level != previous:
-            points += [(edge - EDGE / 2, previous), (edge + EDGE / 2, level)]
-            previous = level
-    text = " ".join("%.6g %.6g" % point for point in points)
-    return text
+    points = prbs.current_pwl(levels, start, UI, EDGE, MEAN)
+    return " ".join("%.6g %.6g" % point for point in points)
 
 
 def tap_weights(common, folder):
@@ -55,65 +47,49 @@ def tap_weights(common, folder):
 
 
 def pulse_response(common, folder):
-    """Slicer-input response to one 1 among 0s, less the 0 level, from t = the bit's leading edge."""
+    """Slicer-input response to one 1 among 0s, less the same run with 0s alone, from the bit's leading edge.
+
+    Subtracting the all-0 run removes the clock's feedthrough, which is the same in both.
+    """
     bit = 8e-9
     stop = bit + 16 * UI
-    levels = [0.0] * 9 + [SWING] + [0.0] * 20
     start = bit - 9 * UI
-    deck = fill("pulse.sp", PWL=current_pwl(levels, start), TBIT="%.4g" % bit, TSTOP="%.4g" % stop, **common)
-    spice.run(deck, folder / "pulse")
-    t, (v,) = spice.read_table(folder / "pulse" / "slicer_input.txt", 1)
-    quiet = (t > bit - 6 * UI) & (t < bit - UI)
-    # the clock runs, so average the 0 level over whole clock periods
-    base = float(np.mean(np.interp(np.arange(bit - 6 * UI, bit - UI, 1e-12), t, v)))
-    if not np.any(quiet):
-        raise spice.SimulationError("pulse response has no 0 level before the bit")
-    keep = t >= bit - 3 * UI
-    return t[keep] - bit, v[keep] - base
+    grid = np.arange(bit - 3 * UI, stop, 1e-12)
+    responses = []
+    for name, levels in (("pulse", [0.0] * 9 + [SWING] + [0.0] * 20), ("zeros", [0.0] * 30)):
+        deck = fill("pulse.sp", PWL=current_pwl(levels, start), TSTOP="%.4g" % stop,
+                    **common)
+        spice.run(deck, folder / name)
+        t, (v,) = spice.read_table(folder / name / "slicer_input.txt", 1)
+        responses.append(prbs.sample(t, v, grid))
+    return grid - bit, responses[0] - responses[1]
 
 
-def decides_one(common, folder, step, edge):
+def sample_run(common, folder, step, edge):
+    """One edge at the clk pin against a summer-input step; the decision, or None if unresolved."""
     stop = edge + 900e-12
     deck = fill("sample.sp", TSTEP="%.6g" % step, TSTEP0="%.6g" % (step - 10e-12),
                 TSTEP1="%.6g" % (step + 10e-12), TEDGE="%.6g" % edge, TEDGE0="%.6g" % (edge - 25e-12),
                 TSTOP="%.6g" % stop, **common)
     spice.run(deck, folder)
     t, (clock, slicer, decision) = spice.read_table(folder / "sample.txt", 3)
-    final = decision[-1]
-    if abs(final) < 0.5:
-        return None, t, slicer, clock
-    return bool(final > 0), t, slicer, clock
+    decided = None if abs(decision[-1]) < 0.5 else bool(decision[-1] > 0)
+    return decided, t, slicer, clock
 
 
 def sampling_delay(common, folder):
-    """Delay from the clk pin edge to the instant at which the slicer samples its input."""
+    """Delay from the clk pin edge to the instant at which the slicer samples its input.
+
+    The step at the summer input is moved against one clock edge until the decision flips; at
+    the flip, the slicer samples where its input crosses zero.
+    """
     edge = 3e-9
-    early, late = edge - 500e-12, edge + 400e-12
-    first, *_ = decides_one(common, folder / "sample_early", early, edge)
-    last, *_ = decides_one(common, folder / "sample_late", late, edge)
-    if first is not True or last is not False:
-        raise spice.SimulationError("step before the edge must give 1 and after it 0, got %s and %s"
-                                    % (first, last))
-    for index in range(10):
-        middle = (early + late) / 2
-        decided, t, slicer, clock = decides_one(common, folder / ("sample_%d" % index), middle, edge)
-        if decided is None:
-            early = late = middle
-            break
-        if decided:
-            early = middle
-        else:
-            late = middle
-    flip = (early + late) / 2
-    decided, t, slicer, clock = decides_one(common, folder / "sample_flip", flip, edge)
-    half = float(clock[-1]) / 2
-    pin = t[np.nonzero(clock > half)[0][0]]
-    crossing = np.nonzero((slicer[:-1] < 0) & (slicer[1:] >= 0))[0]
-    if crossing.size == 0:
-        raise spice.SimulationError("slicer input never crosses zero in the sampling run")
-    k = crossing[-1]
-    at_zero = t[k] - slicer[k] * (t[k + 1] - t[k]) / (slicer[k + 1] - slicer[k])
-    return float(at_zero - pin)
+    runs = iter(range(100))
+    flip = prbs.flip_point(lambda step: sample_run(common, folder / ("sample_%d" % next(runs)), step, edge)[0],
+                           edge - 500e-12, edge + 400e-12, 10)
+    decided, t, slicer, clock = sample_run(common, folder / "sample_flip", flip, edge)
+    pin = t[np.nonzero(clock > float(clock[-1]) / 2)[0][0]]
+    return prbs.last_rising_zero(t, slicer) - pin
 
 
 def main():

@@ -55,3 +55,51 @@ def eye_opening(values, sent):
     if not (np.any(sent == 1) and np.any(sent == 0)):
         raise ValueError("the eye needs both 1s and 0s")
     return float(values[sent == 1].min() - values[sent == 0].max())
+
+
+def current_pwl(levels, start, ui, edge, initial):
+    """PWL points of a photodiode current that holds `initial` up to start, then one level a bit.
+
+    Each change is a linear ramp of `edge` centred on the bit boundary start + n*ui.
+    """
+    if edge <= 0 or edge >= ui or start < edge / 2:
+        raise ValueError("edges must be shorter than a bit and start after the first half edge")
+    points = [(0.0, initial)]
+    previous = initial
+    for index, level in enumerate(levels):
+        boundary = start + index * ui
+        if level != previous:
+            points += [(boundary - edge / 2, previous), (boundary + edge / 2, level)]
+            previous = level
+    return points
+
+
+def last_rising_zero(t, v):
+    """Time of the last upward zero crossing of v, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    crossing = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    if crossing.size == 0:
+        raise ValueError("no upward zero crossing")
+    k = crossing[-1]
+    return float(t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+
+
+def flip_point(decide, early, late, steps):
+    """Bisection for the instant at which decide(t) turns from True (early) to False (late).
+
+    decide returns True, False, or None where the decision did not resolve; an unresolved
+    instant is taken as the flip point.
+    """
+    if decide(early) is not True or decide(late) is not False:
+        raise ValueError("the decision must be True at the early end and False at the late end")
+    for _ in range(steps):
+        middle = (early + late) / 2
+        decided = decide(middle)
+        if decided is None:
+            return middle
+        if decided:
+            early = middle
+        else:
+            late = middle
+    return (early + late) / 2

@@ -54,3 +54,43 @@ def test_sampling_interpolates_and_refuses_outside():
     assert prbs.sample(t, v, [0.5, 1.5]) == pytest.approx([0.5, 0.5])
     with pytest.raises(ValueError):
         prbs.sample(t, v, [2.5])
+
+
+def test_current_pwl_ramps_each_change_about_its_boundary():
+    points = prbs.current_pwl([0, 20e-6, 20e-6, 0], 1e-9, 800e-12, 80e-12, 10e-6)
+    assert points[0] == (0.0, 10e-6)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert points[1] == pytest.approx((0.96e-9, 10e-6))
+    assert points[2] == pytest.approx((1.04e-9, 0.0))
+    assert points[3] == pytest.approx((1.76e-9, 0.0))
+    assert points[4] == pytest.approx((1.84e-9, 20e-6))
+    assert points[5] == pytest.approx((3.36e-9, 20e-6))
+    assert points[6] == pytest.approx((3.44e-9, 0.0))
+    assert len(points) == 7
+
+
+def test_current_pwl_refuses_edges_longer_than_a_bit():
+    with pytest.raises(ValueError):
+        prbs.current_pwl([0, 1], 1e-9, 800e-12, 900e-12, 0)
+
+
+def test_zero_crossing_is_interpolated_and_the_last_one():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([-1.0, 1.0, -1.0, -0.5, 1.5])
+    assert prbs.last_rising_zero(t, v) == pytest.approx(3.25)
+    with pytest.raises(ValueError):
+        prbs.last_rising_zero(t, -np.abs(v))
+
+
+def test_flip_point_finds_a_known_threshold_from_either_side():
+    assert prbs.flip_point(lambda x: x < 3.3, 0.0, 10.0, 30) == pytest.approx(3.3, abs=1e-6)
+    assert prbs.flip_point(lambda x: x < 7.9, 0.0, 10.0, 30) == pytest.approx(7.9, abs=1e-6)
+    assert prbs.flip_point(lambda x: None if abs(x - 5) < 1e-9 else x < 5, 0.0, 10.0, 30) == 5.0
+
+
+def test_flip_point_refuses_a_decision_of_the_wrong_sense():
+    with pytest.raises(ValueError):
+        prbs.flip_point(lambda x: x > 3.3, 0.0, 10.0, 10)
+    with pytest.raises(ValueError):
+        prbs.flip_point(lambda x: None, 0.0, 10.0, 10)

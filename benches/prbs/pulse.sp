@@ -11,7 +11,7 @@ vss vss 0 0
 bref vdda ibias i = 20u*(temper+273.15)/300.15
 rref vdda ibias 1meg
 
-* photodiode: operating point at the 10 uA mean, then 0s with one 1 at @TBIT@
+* photodiode: operating point at the 10 uA mean, then the test bits
 ipd 0 iin pwl(@PWL@)
 cpd iin 0 200f
 
