@@ -46,7 +46,7 @@ let margins[5] = margin_post_n
 let margin = vecmin(margins) / 1m
 echo "sat_margin_mv = $&margin"
 
-ac dec 40 10k 5g
+ac dec 40 10k 20g
 let zt = vdb(xrx.xdfe.outp, xrx.xdfe.outn)
 let ztia = vdb(xrx.vtia)
 let zpa = vdb(xrx.pa_p, xrx.pa_n)
@@ -57,6 +57,14 @@ let zt_edge = zt_mid - 3
 let ztia_edge = ztia_mid - 3
 meas ac bw when zt=$&zt_edge fall=last
 meas ac bw_tia when ztia=$&ztia_edge fall=last
+let pa_stage = zpa - ztia
+let sum_stage = zt - zpa
+meas ac pa_stage_mid find pa_stage at=10meg
+meas ac sum_stage_mid find sum_stage at=10meg
+let pa_edge = pa_stage_mid - 3
+let sum_edge = sum_stage_mid - 3
+meas ac pole_pa when pa_stage=$&pa_edge fall=1
+meas ac pole_sum when sum_stage=$&sum_edge fall=1
 meas ac peak max zt from=10meg to=5g
 let peaking = peak - zt_mid
 let bw_mhz = bw / 1meg
@@ -71,5 +79,9 @@ echo "tia_bw_mhz = $&tia_bw_mhz"
 echo "tia_kohm = $&tia_kohm"
 echo "postamp_gain = $&postamp_gain"
 echo "summer_gain = $&summer_gain"
+let pa_pole_ghz = pole_pa / 1g
+let sum_pole_ghz = pole_sum / 1g
+echo "postamp_pole_ghz = $&pa_pole_ghz"
+echo "summer_pole_ghz = $&sum_pole_ghz"
 .endc
 .end

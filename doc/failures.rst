@@ -40,3 +40,103 @@ Node named gt
 -------------
 A node named ``gt`` cannot be printed in a control block, because ``gt`` is a comparison operator
 there. The node was renamed.
+
+TIA current source
+------------------
+The plan fed the TIA inverter through a PMOS current source. At ss_cold a 1 mA inverter needs 1.62 V
+between its NMOS gate-source and PMOS source-gate voltages, which leaves 0.09 V of the 1.71 V supply,
+and a current source with 0.15 V across it gives only half to three quarters of its saturated
+current. The source was dropped and the inverter runs from vdda, as the plan allowed. The TIA current
+now follows the corner (0.43 to 1.64 mA) instead of the PTAT reference.
+
+TIA bandwidth
+-------------
+A plain inverter with a 7 kohm feedback resistor gave 840 MHz, because its open-loop gain of about 12
+sees only about 300 fF at the input. A diode-connected inverter at the output sets the open-loop gain
+to about 6 as a ratio of transconductances: 500 MHz and 6.1 kohm at tt, 464 to 514 MHz over corners.
+
+Dummy trip point
+----------------
+A dummy drawn at a quarter of the TIA's width sat 11 to 25 mV off the TIA's trip point, so the offset
+sink carried 2 to 4 uA too much. The kit's narrow-width terms and bins differ between the two widths,
+and multi-finger devices (nf above 1) fail the kit's BSIM4 parameter check (Pclm negative). The TIA
+is now four parallel unit devices and the dummy one, so both sit in the same bin.
+
+Offset-loop OTA in triode
+-------------------------
+The OTA's NMOS input pair had 30 mV across it at ss_cold, because the post-amplifier outputs sit
+within 0.1 V of vdda and the PMOS loads need 0.93 V. The input RC became a 200 kohm and 800 kohm
+divider with 0.8 pF, which also brings the common mode down to 0.8 of the post-amplifier level. A
+first OTA in moderate inversion gave only 21 dB of loop gain; the 50 um2 pair and 64 um2 loads give 39
+to 41 dB at the block level and 44 to 47 dB in the receiver.
+
+Offset sink noise
+-----------------
+A wide sink added 36 nA, because the 36 pF on its gate holds the gate at AC ground and the gate
+capacitance shorts the degeneration above about 240 MHz. A small degenerated sink (2/1 um with
+12 kohm) brings it to about 25 nA.
+
+Offset-loop start-up
+--------------------
+With the small sink, start-up took 52 us at ss_hot, because the 1.2 Mohm resistor lets only about
+1 uA charge the 36 pF. Two anti-parallel diode-connected NMOS across the resistor, off near balance,
+bring it to 17 to 25 us in the receiver.
+
+Dominant pole over 5 kHz at the fast corners
+--------------------------------------------
+30 pF gave 5.9 kHz with low resistance and capacitance. The capacitor went to 36 pF (4.85 kHz at
+ff_cold).
+
+Slicer hysteresis
+-----------------
+The first slicer repeated its last decision at 10 mV of input. The losing StrongARM output dipped to
+0.85 to 1.05 V, which partly turned on the latch's opposite driver, and the latch's load on the slicer
+output depended on its state: 3.35 mV of hysteresis between up and down ramps. A two-inverter buffer
+with a low first threshold now follows each slicer output, which brought it to 0.36 mV for about
+80 ps of slicer time.
+
+Incomplete precharge at ss_hot
+------------------------------
+A 1 um precharge device could not recharge both a slicer output and the pair drain behind it within
+the low half of the clock, and wrong decisions followed at 10 mV. The output precharge went to 3 um
+and the pair-drain precharge to 2 um.
+
+NAND latch speed
+----------------
+A NAND SR latch took 222 ps at tt to bring q and qb within 50 mV of their rails, because they switch
+one after the other into about 25 fF each. The latch now sets q straight from the slicer's set output
+and qb through one inverter, with a weak cross-coupled keeper.
+
+Slicer offset
+-------------
+The slicer's input pair of 2.4 um2 a device gave 5.4 mV of sigma at its own input, because the kit's
+nfet_01v8 mismatch at l = 0.15 um is about 1.75 times the 3.36 mV um that the plan took. With the
+summer, the offset at the summer input was 4.88 mV over 30 seeds at tt, under the 5 mV limit but over
+the 3.5 mV target.
+
+Decision seen on the losing output
+----------------------------------
+A bench that took the decision from a slicer output crossing half the supply counted the losing
+output's dip as a decision, which gave a false offset. The benches take the decision from the
+difference of the two outputs at the end of the evaluation, or from dout.
+
+Kickback from the slicer and latch onto the summer output
+---------------------------------------------------------
+In the first DFE loop the summer outputs took common-mode kicks of about 130 mV at the clock edge and
+at precharge, and q overshot its rail by 60 mV during precharge, which moved the tap current and put
+an 8 mV differential kick on the slicer input just before the next sampling instant. At ss_cold the
+summer output reached 90% of its tap step only during this kick, 640 ps after the clk pin edge, and at
+tt the transistor eye of the PRBS7 run was 146 mV where the pulse response gave 226 mV.
+
+Pulse response with a running clock
+-----------------------------------
+With the clock running, the slicer's feedthrough sits on the pulse response and biases every cursor
+by the same amount, which the peak distortion sum counts as ISI. The prbs bench now subtracts an
+identical run with 0s alone.
+
+ngspice control language
+------------------------
+A space-separated list of expressions after ``wrdata`` is read as one expression where a later
+vector starts with a minus sign, so ``wrdata f v(a) - v(b) -i(v1)`` writes two columns instead of
+three. The benches build each column with ``let`` first. Noise plots do not restart at ``noise1``, so
+a bench selects them with ``setplot previous`` or reads the totals right after the analysis.
