@@ -89,7 +89,7 @@ def sampling_delay(common, folder):
                            edge - 500e-12, edge + 400e-12, 10)
     decided, t, slicer, clock = sample_run(common, folder / "sample_flip", flip, edge)
     pin = t[np.nonzero(clock > float(clock[-1]) / 2)[0][0]]
-    return prbs.last_rising_zero(t, slicer) - pin
+    return prbs.rising_zero_after(t, slicer, flip - 10e-12) - pin
 
 
 def main():
@@ -123,7 +123,8 @@ def main():
 
     compared = np.arange(WARMUP, total)
     edges = start + compared * UI + choice.phase - delay
-    decided = prbs.decisions(prbs.sample(tr, dout, edges + 0.75 * UI), supply)
+    # dout of bit n is read at the next clk pin edge, before that edge's decision can reach it
+    decided = prbs.decisions(prbs.sample(tr, dout, edges + UI), supply)
     errors, count = prbs.count_errors(decided, bits[compared])
     eye = prbs.eye_opening(prbs.sample(tr, slicer, edges + delay), bits[compared])
     window = (tr >= edges[0]) & (tr <= edges[-1] + UI)

@@ -74,14 +74,14 @@ def current_pwl(levels, start, ui, edge, initial):
     return points
 
 
-def last_rising_zero(t, v):
-    """Time of the last upward zero crossing of v, by linear interpolation."""
+def rising_zero_after(t, v, start):
+    """Time of the first upward zero crossing of v at or after start, by linear interpolation."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    crossing = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    crossing = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) & (t[1:] >= start))[0]
     if crossing.size == 0:
-        raise ValueError("no upward zero crossing")
-    k = crossing[-1]
+        raise ValueError("no upward zero crossing after %.4g s" % start)
+    k = crossing[0]
     return float(t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 

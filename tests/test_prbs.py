@@ -75,12 +75,15 @@ def test_current_pwl_refuses_edges_longer_than_a_bit():
         prbs.current_pwl([0, 1], 1e-9, 800e-12, 900e-12, 0)
 
 
-def test_zero_crossing_is_interpolated_and_the_last_one():
+def test_zero_crossing_is_interpolated_and_the_first_after_the_start():
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     v = np.array([-1.0, 1.0, -1.0, -0.5, 1.5])
-    assert prbs.last_rising_zero(t, v) == pytest.approx(3.25)
+    assert prbs.rising_zero_after(t, v, 0.0) == pytest.approx(0.5)
+    assert prbs.rising_zero_after(t, v, 1.5) == pytest.approx(3.25)
     with pytest.raises(ValueError):
-        prbs.last_rising_zero(t, -np.abs(v))
+        prbs.rising_zero_after(t, v, 4.5)
+    with pytest.raises(ValueError):
+        prbs.rising_zero_after(t, -np.abs(v), 0.0)
 
 
 def test_flip_point_finds_a_known_threshold_from_either_side():
