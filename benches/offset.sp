@@ -40,6 +40,9 @@ vt0 tap0 0 0
 xdfe inp inn clk tap4 tap3 tap2 tap1 tap0 isum idac dout vdda vddd vss dfe_loop
 cdout dout vss 20f
 
+* latch state known at the operating point, so no metastable latch shares charge with the tap
+.ic v(xdfe.q)=0 v(xdfe.qb)={vdd}
+
 .control
 set num_threads=1
 save xdfe.sb xdfe.rb

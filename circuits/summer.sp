@@ -1,26 +1,31 @@
 * DFE summer
 .subckt summer inp inn q qb tail_tap isum outp outn vdda vss
 
-* split loads
-* A divider load (to vdda and to vss) sets the output common mode as a fraction of the
-* supply, so the PTAT tail current and the poly spread move it less than a plain pull-up would.
-xrup vdda outp vss sky130_fd_pr__res_high_po w=5 l=25 $ 1.7k, large for load matching
-xrun vdda outn vss sky130_fd_pr__res_high_po w=5 l=25
-xrdp outp vss vss sky130_fd_pr__res_high_po w=2 l=43 $ 7.2k, common mode near 0.8 vdda
-xrdn outn vss vss sky130_fd_pr__res_high_po w=2 l=43
+* loads
+* Plain pull-ups keep the output pole near 30 ps with the slicer attached, so the tap step
+* settles and the slicer kicks die out well before the next sample. The common mode sits
+* about 0.2 V below vdda.
+xrp vdda outp vss sky130_fd_pr__res_high_po w=4 l=8.6 $ 0.8 k, 0.18 V drop at 0.22 mA
+xrn vdda outn vss sky130_fd_pr__res_high_po w=4 l=8.6
 
 * main pair
-xmp outn inp sp vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 um2 for 2 mV offset, drain shared
+xmp outn inp sp vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 um2 for the offset, drain shared
 xmn outp inn sn vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrs sp sn vss sky130_fd_pr__res_high_po w=1.41 l=1.9 $ 0.7k, gain 1.1 and linear to 100 mV
+xrs sp sn vss sky130_fd_pr__res_high_po w=8 l=0.5 $ about 70 ohm, mostly contact head: gain 1.4
 
 * tails
 xmd isum isum vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode
-xmtp sp isum vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 5.5x: 0.11 mA a side
-xmtn sn isum vss vss sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xmtp sp isum vss vss sky130_fd_pr__nfet_01v8 w=44 nf=4 l=1 ad=6.38 as=9.57 pd=45.16 ps=67.74 $ 11x: 0.22 mA a side
+xmtn sn isum vss vss sky130_fd_pr__nfet_01v8 w=44 nf=4 l=1 ad=6.38 as=9.57 pd=45.16 ps=67.74
 
 * tap pair
 xmq outp q tail_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: low gate-drain kick
 xmqb outn qb tail_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* neutralisation
+* Each dummy couples its latch output into the opposite summer output. It cancels the
+* gate-drain charge of the tap pair and adds a little lead, so the tap step starts at the latch edge.
+xnq outn q outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the overlap of xmq
+xnqb outp qb outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends summer
