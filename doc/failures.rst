@@ -5,17 +5,22 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 Post-amplifier current ratio
 ----------------------------
-A post-amplifier device at 0.3 of the TIA NMOS width drew 0.56 mA a side instead of 0.3 mA. At
-l = 0.15 um the post-amplifier drain sits at 1.6 V while the TIA NMOS sees about 0.7 V, and drain
-induced barrier lowering raises the post-amplifier current. The width was cut to 8 um (0.16 of the
-TIA NMOS), which gives 0.31 mA a side at tt. The ratio still moves with the corner.
+A post-amplifier device at 0.3 of the TIA NMOS width drew 0.56 mA a side instead of 0.3 mA in its
+block bench. At l = 0.15 um the post-amplifier drain sits at 1.6 V while the TIA NMOS sees about 0.7 V,
+and drain induced barrier lowering raises the post-amplifier current. The width was cut to 8 um. The
+TIA then came out at 14 um of NMOS instead of the 50 um that the block bench assumed, so in the
+receiver the post-amplifier carries about 0.7 mA a side at tt, over its 0.3 mA budget. It was left
+there, because a smaller current with larger loads would pull the post-amplifier pole under 2 GHz
+against the summer's input capacitance, and the receiver stays well inside its power limit.
 
 Summer output common mode
 -------------------------
 With a plain pull-up load and a PTAT tail, no single drop kept the summer output between 1.1 and
 1.45 V at both ff_cold (which needs at least 0.69 V of drop) and ss_hot (at most 0.44 V). Each output
-now has a resistor to vdda and one to vss, which holds the common mode near 0.8 of the supply:
-1.13 to 1.41 V over the corners, for about 0.4 mA more.
+got a resistor to vdda and one to vss, which held the common mode near 0.8 of the supply: 1.13 to
+1.41 V over the corners, for about 0.4 mA more. The divider was later replaced by plain 0.8 kohm
+pull-ups at a lower current (see the summer output pole below), and the slicer was reworked for the
+higher common mode that this gives (1.43 to 1.76 V).
 
 Summer main pair offset
 -----------------------
@@ -140,3 +145,46 @@ A space-separated list of expressions after ``wrdata`` is read as one expression
 vector starts with a minus sign, so ``wrdata f v(a) - v(b) -i(v1)`` writes two columns instead of
 three. The benches build each column with ``let`` first. Noise plots do not restart at ``noise1``, so
 a bench selects them with ``setplot previous`` or reads the totals right after the analysis.
+
+Latch output overshoot during the slicer restore
+------------------------------------------------
+The slicer's set output was restored through a 1.5 um device whose edge reached into the next sample,
+and the latch's pull-up coupled it into q, which rose 60 mV above the rail and moved the tap current.
+The set and reset outputs are now NAND gates of the clock and the StrongARM outputs, so they return high
+as the clock falls, and gated keepers hold q and qb.
+
+Summer output pole
+------------------
+The 1.4 kohm divider loads with the slicer input pair's channel capacitance in evaluation gave a 74 to
+115 ps pole, so the tap step ran into the precharge kick. Plain 0.8 kohm pull-ups at 0.22 mA a side
+give 30 to 50 ps and save the divider's 0.4 mA.
+
+NAND latch tried again
+----------------------
+A NAND SR latch coupled 250 mV from q into qb through the 8 um stack gate, a tap kick of the wrong sign
+that cost 30 ps. The latch went back to direct drivers with gated keepers.
+
+Slicer offset at the higher input common mode
+---------------------------------------------
+With the summer's output common mode now about 0.2 V under vdda, a 12 um slicer tail pulled the pair
+drains down before the input pair had gain, and the offset sigma rose to 4.6 mV. A 4 um tail and a
+summer gain of 1.38 bring it to 3.4 mV over seeds 1 to 30 at tt, with the input pair at w = 16,
+l = 0.3 um.
+
+Metastable latch in the offset bench
+------------------------------------
+For some seeds of one variant the latch's operating point sat at q = qb = 0.82 V and resolved during
+the run, sharing charge with the floating tap node: up to 10 mV of error in the bisection. The offset
+bench now sets the latch state at the operating point.
+
+Charge-cancelling devices that over-corrected
+---------------------------------------------
+Dummies meant to cancel the coupling from the slicer's set output into q over-corrected (q fell 68 mV),
+because the set output couples while the pull-up is still on and the inverted node moves one gate later.
+They were removed. A MIM capacitor from the clock to the slicer inputs, meant to cancel the clock kick,
+was removed too, because the clock edge leads the pair-drain swing by about 50 ps.
+
+Mismatch draws across variants
+------------------------------
+Adding or removing a device moves the order of the random draws, so the offsets of one seed cannot be
+compared between two variants of a block. Variants are compared by their 30-seed sigma only.
