@@ -1,31 +1,20 @@
 DFE loop delay, clk pin to the summer output within 10% of its final tap step
+.include ../circuits/tia.sp
+.include ../circuits/tia_dummy.sp
+.include ../circuits/postamp.sp
 .include ../circuits/summer.sp
 .include ../circuits/tap_dac.sp
 .include ../circuits/slicer.sp
 .include ../circuits/sr_latch.sp
 .include ../circuits/clock_buffer.sp
 .include ../circuits/dfe_loop.sp
+.include dfe_fixture.sp
 
-.param vcm = {vdd - 0.18}
 .param vin = 0
 .param tedge = 3n
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vss vss 0 0
-
-* bias currents, PTAT as the bias block gives them
-bsum vdda isum i = 20u*(temper+273.15)/300.15
-rsum vdda isum 1meg
-bdac vdda idac i = 10u*(temper+273.15)/300.15
-rdac vdda idac 1meg
-
-* summer input through the post-amplifier's load resistors
-vinp srcp 0 dc {vcm + vin/2}
-vinn srcn 0 dc {vcm - vin/2}
-xrp srcp inp vss sky130_fd_pr__res_high_po w=2.85 l=4.1
-xrn srcn inn vss sky130_fd_pr__res_high_po w=2.85 l=4.1
+* signal at the post-amplifier gate, a 1 for positive vin as photocurrent lowers the TIA output
+vsignal vref gate_p dc {vin}
 
 * one sampling edge behind 50 ohm
 vclk clksrc 0 pulse(0 {vdd} {tedge - 25p} 50p 50p 350p 100n)
@@ -37,9 +26,6 @@ vt3 tap3 0 0
 vt2 tap2 0 0
 vt1 tap1 0 0
 vt0 tap0 0 0
-
-xdfe inp inn clk tap4 tap3 tap2 tap1 tap0 isum idac dout vdda vddd vss dfe_loop
-cdout dout vss 20f
 
 * previous decision 0
 .ic v(xdfe.q)=0 v(xdfe.qb)={vdd}

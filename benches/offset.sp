@@ -1,30 +1,19 @@
 Summer-plus-slicer offset at the summer input, by bisection on the decision
+.include ../circuits/tia.sp
+.include ../circuits/tia_dummy.sp
+.include ../circuits/postamp.sp
 .include ../circuits/summer.sp
 .include ../circuits/tap_dac.sp
 .include ../circuits/slicer.sp
 .include ../circuits/sr_latch.sp
 .include ../circuits/clock_buffer.sp
 .include ../circuits/dfe_loop.sp
+.include dfe_fixture.sp
 
-.param vcm = {vdd - 0.18}
 .param vin = 0
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vss vss 0 0
-
-* bias currents, PTAT as the bias block gives them
-bsum vdda isum i = 20u*(temper+273.15)/300.15
-rsum vdda isum 1meg
-bdac vdda idac i = 10u*(temper+273.15)/300.15
-rdac vdda idac 1meg
-
-* summer input through the post-amplifier's load resistors
-vinp srcp 0 dc {vcm + vin/2}
-vinn srcn 0 dc {vcm - vin/2}
-xrp srcp inp vss sky130_fd_pr__res_high_po w=2.85 l=4.1
-xrn srcn inn vss sky130_fd_pr__res_high_po w=2.85 l=4.1
+* signal at the post-amplifier gate, a 1 for positive vin as photocurrent lowers the TIA output
+vsignal vref gate_p dc {vin}
 
 * one sampling edge behind 50 ohm, held high so a slow decision completes
 vclk clksrc 0 pulse(0 {vdd} 975p 50p 50p 950p 100n)
@@ -37,15 +26,12 @@ vt2 tap2 0 0
 vt1 tap1 0 0
 vt0 tap0 0 0
 
-xdfe inp inn clk tap4 tap3 tap2 tap1 tap0 isum idac dout vdda vddd vss dfe_loop
-cdout dout vss 20f
-
 * latch state known at the operating point, so no metastable latch shares charge with the tap
 .ic v(xdfe.q)=0 v(xdfe.qb)={vdd}
 
 .control
 set num_threads=1
-save xdfe.sb xdfe.rb
+save xdfe.sb xdfe.rb inp inn
 set low = -30m
 set high = 31m
 
@@ -72,7 +58,8 @@ foreach end $low $high
   end
 end
 
-* bisection to 0.06 mV; a point the slicer cannot resolve within 0.9 ns is the trip point
+* bisection to 0.06 mV at the post-amplifier gate; a point the slicer cannot resolve within 0.9 ns
+* is the trip point
 repeat 10
   let middle = ($low + $high) / 2
   set middle = $&middle
@@ -91,7 +78,13 @@ repeat 10
     end
   end
 end
-let offset = ($low + $high) / 2 / 1m
+
+* refer the trip point to the summer input
+let middle = ($low + $high) / 2
+alterparam vin = $&middle
+reset
+tran 2p 0.9n
+let offset = (v(inp)[length(time) - 1] - v(inn)[length(time) - 1]) / 1m
 echo "offset_mv = $&offset"
 .endc
 .end

@@ -66,7 +66,7 @@ def pulse_response(common, folder):
 
 
 def sample_run(common, folder, step, edge):
-    """One edge at the clk pin against a summer-input step; the decision, or None if unresolved."""
+    """One clock edge against a step at the post-amplifier gate: the decision, None if unresolved."""
     stop = edge + 900e-12
     deck = fill("sample.sp", TSTEP="%.6g" % step, TSTEP0="%.6g" % (step - 10e-12),
                 TSTEP1="%.6g" % (step + 10e-12), TEDGE="%.6g" % edge, TEDGE0="%.6g" % (edge - 25e-12),
@@ -80,7 +80,7 @@ def sample_run(common, folder, step, edge):
 def sampling_delay(common, folder):
     """Delay from the clk pin edge to the instant at which the slicer samples its input.
 
-    The step at the summer input is moved against one clock edge until the decision flips; at
+    A step at the post-amplifier gate is moved against one clock edge until the decision flips; at
     the flip, the slicer samples where its input crosses zero.
     """
     edge = 3e-9

@@ -1,4 +1,6 @@
 * DFE tap weight against code
+.include ../circuits/tia.sp
+.include ../circuits/tia_dummy.sp
 .include ../circuits/postamp.sp
 .include ../circuits/summer.sp
 .include ../circuits/tap_dac.sp
@@ -7,14 +9,9 @@ vdda vdda 0 {vdd}
 vbias vbias 0 {vdd}
 vddd vddd 0 {vdd}
 
-* TIA trip point stand-in
-* Both post-amplifier gates sit at the trip point of a diode-connected copy of the TIA NMOS
-* at its 1 mA PTAT current, so the summer sees the balanced operating point.
-btia vbias trip i = 1m*(temper+273.15)/300.15
-rtia vbias trip 1meg
-xmtia trip trip 0 0 sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-rinp trip vtia 150
-rinn trip vref 150
+* post-amplifier balanced at the TIA trip point, which the dummy TIA gives at this corner
+xdummy vref din din vdda 0 tia_dummy
+rtia vref vtia 150
 
 xpa vtia vref pa_p pa_n vdda 0 postamp
 xsum pa_p pa_n q qb tail_tap isum outp outn vdda 0 summer
@@ -36,13 +33,6 @@ vq dq 0 0
 vqb dqb 0 0
 xiq q dq vddd vddd 0 0 inverter_bench
 xiqb qb dqb vddd vddd 0 0 inverter_bench
-
-* slicer input stand-in
-vsl slc 0 0.5
-xslp slc outp slc 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsln slc outn slc 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-cwp outp 0 10f
-cwn outn 0 10f
 
 .subckt inverter_bench out in vdd vpb vss vnb
 xp out in vdd vpb sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

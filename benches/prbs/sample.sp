@@ -1,24 +1,11 @@
-Sampling instant of the slicer: a 20 mV step at the summer input against one clock edge
+Sampling instant of the slicer: a step at the post-amplifier gate against one clock edge
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/dfe_loop.sp
+.include @ROOT@/benches/dfe_fixture.sp
 
-.param vcm = {vdd - 0.18}
-
-* supplies and PTAT bias currents
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vss vss 0 0
-bsum vdda isum i = 20u*(temper+273.15)/300.15
-rsum vdda isum 1meg
-bdac vdda idac i = 10u*(temper+273.15)/300.15
-rdac vdda idac 1meg
-
-* step from -10 to +10 mV at @TSTEP@, through the post-amplifier's load resistors
-vinp srcp 0 pwl(0 {vcm - 5m} @TSTEP0@ {vcm - 5m} @TSTEP1@ {vcm + 5m})
-vinn srcn 0 pwl(0 {vcm + 5m} @TSTEP0@ {vcm + 5m} @TSTEP1@ {vcm - 5m})
-xrp srcp inp vss sky130_fd_pr__res_high_po w=2.85 l=4.1
-xrn srcn inn vss sky130_fd_pr__res_high_po w=2.85 l=4.1
+* step from a 0 to a 1 at @TSTEP@, about 25 mV at the slicer input
+vsignal vref gate_p pwl(0 -5m @TSTEP0@ -5m @TSTEP1@ 5m)
 
 * one edge at the clk pin, 50% at @TEDGE@, with the top level's clk wire
 vclk clksrc 0 pulse(0 {vdd} @TEDGE0@ 50p 50p 950p 100n)
@@ -31,9 +18,6 @@ vt3 tap3 0 0
 vt2 tap2 0 0
 vt1 tap1 0 0
 vt0 tap0 0 0
-
-xdfe inp inn clk tap4 tap3 tap2 tap1 tap0 isum idac dout vdda vddd vss dfe_loop
-cdout dout 0 20f
 
 .control
 set num_threads=1
