@@ -188,3 +188,10 @@ Mismatch draws across variants
 ------------------------------
 Adding or removing a device moves the order of the random draws, so the offsets of one seed cannot be
 compared between two variants of a block. Variants are compared by their 30-seed sigma only.
+
+Offset sigma between two draws of the same design
+-------------------------------------------------
+Driving the summer through the real post-amplifier instead of two resistors changed the order of the
+mismatch draws, and the summer-plus-slicer sigma over the sign-off's 30 seeds moved from 3.12 mV to
+4.16 mV with no change to either block. With 30 samples a sigma estimate carries about 13% of its own
+spread, so the figure is read as about 3.5 to 4 mV: under the 5 mV limit, at or over the 3.5 mV target.

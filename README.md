@@ -20,7 +20,7 @@ response.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/rx.toml` on commit 3e988a1
+Every figure below comes from one run of `signoff run signoff/rx.toml` on commit ae6d606
 (2026-12-19), at the five corners of the specification, on the schematic: no block is drawn yet, so
 nothing here is extracted. The result is the worst corner, with the range over the corners where
 there is one. The verdict of that run was SIGNOFF OPEN, with one row open (below).
@@ -36,14 +36,14 @@ there is one. The verdict of that run was SIGNOFF OPEN, with one row open (below
 | offset loop phase margin | at least 55 deg | 83 deg (83 to 86) | ss_cold |
 | offset loop low-pass corner | at most 2 MHz | 370 Hz | ff_cold |
 | start-up | at most 50 us | 24.9 us (17.2 to 24.9) | ss_hot |
-| DFE loop delay, schematic | at most 720 ps (extracted) | 541 ps (309 to 541) | ss_hot |
-| summer plus slicer offset | sigma at most 5 mV | 3.12 mV over 30 seeds | tt |
+| DFE loop delay, schematic | at most 720 ps (extracted) | 541 ps (308 to 541) | ss_hot |
+| summer plus slicer offset | sigma at most 5 mV | 4.16 mV over 30 seeds | tt |
 | power | at most 15 mW at tt | 7.15 mW | tt |
 | model eye against transistors | at most 15% at tt | open: the full model is not built yet | |
 | sensitivity at 1e-12 (stretch) | at most 8 uA pp | not computed yet | |
 
 The project's own rows, from the same run, guard the tap DAC: the signed weight of every code steps by
-0.96 to 1.01 LSB, the LSB is 0.87 to 1.65 mV over corners, a 1 decision at code 16 moves the slicer
+0.96 to 1.01 LSB, the LSB is 0.88 to 1.65 mV over corners, a 1 decision at code 16 moves the slicer
 input by 28 to 53 mV the right way, and the model's tap code (7 to 19) stays inside the DAC's range.
 
 The stages at each corner, from the `ac` bench of that run (gains at 10 MHz, poles where each stage's
@@ -63,10 +63,10 @@ from each corner's own pulse response and tap weights:
 | corner | tap code | first postcursor mV | tap weight mV | clk pin to sampling instant ps | eye from the pulse response mV | transistor eye mV | power mW |
 |---|---|---|---|---|---|---|---|
 | tt | 12 | 15.1 | 15.2 | 108 | 313 | 187 | 7.15 |
-| ss_hot | 12 | 19.8 | 19.9 | 142 | 357 | 223 | 5.25 |
+| ss_hot | 12 | 19.8 | 20.0 | 143 | 357 | 223 | 5.25 |
 | ss_cold | 19 | 17.6 | 18.0 | 129 | 371 | 210 | 4.11 |
-| ff_cold | 12 | 10.6 | 10.5 | 78 | 231 | 133 | 10.34 |
-| ff_hot | 7 | 10.1 | 10.4 | 92 | 199 | 120 | 10.75 |
+| ff_cold | 12 | 10.6 | 10.5 | 78 | 232 | 134 | 10.34 |
+| ff_hot | 7 | 10.1 | 10.4 | 91 | 199 | 120 | 10.75 |
 
 The transistor eye at the slicer input is 37 to 43% smaller than the peak-distortion eye of the
 linear pulse response. This gap is the subject of the model agreement row, which is open. It has not
