@@ -42,14 +42,16 @@ def tap_weights(common, folder):
     kept = [line for line in body[1:] if not line.lower().startswith(".include")]
     deck = "\n".join([body[0], ".include %s" % common["HEADER"], ".include %s" % common["NETLIST"]] + kept) + "\n"
     found = spice.figures(spice.run(deck, folder / "taps"))
+    if spice.need(found, "tap_bad_ops")[0] != 0:
+        raise spice.SimulationError("the tap weight bench could not set q and qb for every code")
     names = ["tap_w%02d_mv" % code for code in range(32)]
     return np.array(spice.need(found, *names)) * 1e-3
 
 
 def pulse_response(common, folder):
-    """Slicer-input response to one 1 among 0s, less the same run with 0s alone, from the bit's leading edge.
+    """Slicer-input response to one 1 among 0s, from the bit's leading edge.
 
-    Subtracting the all-0 run removes the clock's feedthrough, which is the same in both.
+    The same run with 0s alone is subtracted, which removes the clock's feedthrough.
     """
     bit = 8e-9
     stop = bit + 16 * UI
