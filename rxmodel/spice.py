@@ -83,8 +83,13 @@ KIT_CORNERS = {
 
 
 def kit_header(corner, pdk_root):
-    """Model includes for a corner, for the project's own tests and design runs outside sign-off."""
-    process, supply, temperature, rescap = KIT_CORNERS[corner]
+    """Model includes for a corner, for the project's own tests and design runs outside sign-off.
+
+    corner is a name of KIT_CORNERS or a (process, supply, temperature, rescap) tuple.
+    """
+    process, supply, temperature, rescap = KIT_CORNERS[corner] if isinstance(corner, str) else corner
+    if rescap not in ("typical", "low", "high"):
+        raise ValueError("resistor and capacitor corner must be typical, low or high, not %r" % rescap)
     combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
     if not combined.is_dir():
         raise SimulationError("no SKY130 combined models under %s" % pdk_root)
