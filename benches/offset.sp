@@ -1,22 +1,26 @@
 Summer-plus-slicer offset at the summer input, by bisection on the decision
+.include ../circuits/bias.sp
 .include ../circuits/tia.sp
 .include ../circuits/tia_dummy.sp
 .include ../circuits/postamp.sp
+.include ../circuits/offset_loop.sp
 .include ../circuits/summer.sp
 .include ../circuits/tap_dac.sp
 .include ../circuits/slicer.sp
 .include ../circuits/sr_latch.sp
 .include ../circuits/clock_buffer.sp
 .include ../circuits/dfe_loop.sp
+.include ../circuits/rx_frontend.sp
 .include dfe_fixture.sp
 
-.param vin = 0
+.param istep = 0
 
-* signal at the post-amplifier gate, a 1 for positive vin as photocurrent lowers the TIA output
-vsignal vref gate_p dc {vin}
+* photocurrent at its 10 uA mean for the operating point, then a step that moves the summer input.
+* The offset loop is far too slow to follow the step within the run.
+ipd 0 iin pwl(0 10u 0.2n 10u 0.3n {10u + istep})
 
 * one sampling edge behind 50 ohm, held high so a slow decision completes
-vclk clksrc 0 pulse(0 {vdd} 975p 50p 50p 950p 100n)
+vclk clksrc 0 pulse(0 {vdd} 2975p 50p 50p 950p 100n)
 rclk clksrc clk 50
 
 * tap off, so the previous decision does not matter
@@ -27,46 +31,46 @@ vt1 tap1 0 0
 vt0 tap0 0 0
 
 * latch state known at the operating point, so no metastable latch shares charge with the tap
-.ic v(xdfe.q)=0 v(xdfe.qb)={vdd}
+.ic v(xrx.xdfe.q)=0 v(xrx.xdfe.qb)={vdd}
 
 .control
 set num_threads=1
-save xdfe.sb xdfe.rb inp inn
-set low = -30m
-set high = 31m
+save xrx.xdfe.sb xrx.xdfe.rb xrx.pa_p xrx.pa_n
+set low = -6u
+set high = 6u
 
 * the decision must differ at the ends of the range
 foreach end $low $high
-  alterparam vin = $end
+  alterparam istep = $end
   reset
-  tran 2p 1.9n
-  let set_side = v(xdfe.rb)[length(time) - 1] - v(xdfe.sb)[length(time) - 1]
+  tran 10p 3.9n
+  let set_side = v(xrx.xdfe.rb)[length(time) - 1] - v(xrx.xdfe.sb)[length(time) - 1]
   if abs(set_side) < 0.5
-    echo "no decision at $end V"
+    echo "no decision at $end A"
     quit 1
   end
   if $end < 0
     if set_side > 0
-      echo "the offset is beyond -30 mV"
+      echo "the offset is beyond a -6 uA step"
       quit 1
     end
   else
     if set_side < 0
-      echo "the offset is beyond +31 mV"
+      echo "the offset is beyond a +6 uA step"
       quit 1
     end
   end
 end
 
-* bisection to 0.06 mV at the post-amplifier gate; a point the slicer cannot resolve within 0.9 ns
-* is the trip point
-repeat 10
+* bisection to 6 nA of photocurrent, about 0.07 mV at the summer input; a point the slicer cannot
+* resolve within 0.9 ns is the trip point
+repeat 11
   let middle = ($low + $high) / 2
   set middle = $&middle
-  alterparam vin = $middle
+  alterparam istep = $middle
   reset
-  tran 2p 1.9n
-  let set_side = v(xdfe.rb)[length(time) - 1] - v(xdfe.sb)[length(time) - 1]
+  tran 10p 3.9n
+  let set_side = v(xrx.xdfe.rb)[length(time) - 1] - v(xrx.xdfe.sb)[length(time) - 1]
   if abs(set_side) < 0.5
     set low = $middle
     set high = $middle
@@ -79,12 +83,12 @@ repeat 10
   end
 end
 
-* refer the trip point to the summer input
+* refer the trip point to the summer input, just before the edge
 let middle = ($low + $high) / 2
-alterparam vin = $&middle
+alterparam istep = $&middle
 reset
-tran 2p 0.9n
-let offset = (v(inp)[length(time) - 1] - v(inn)[length(time) - 1]) / 1m
+tran 10p 2.95n
+let offset = (v(xrx.pa_p)[length(time) - 1] - v(xrx.pa_n)[length(time) - 1]) / 1m
 echo "offset_mv = $&offset"
 .endc
 .end

@@ -68,7 +68,7 @@ def pulse_response(common, folder):
 
 
 def sample_run(common, folder, step, edge):
-    """One clock edge against a step at the post-amplifier gate: the decision, None if unresolved."""
+    """One clock edge against a photocurrent step: the decision, None if unresolved."""
     stop = edge + 900e-12
     deck = fill("sample.sp", TSTEP="%.6g" % step, TSTEP0="%.6g" % (step - 10e-12),
                 TSTEP1="%.6g" % (step + 10e-12), TEDGE="%.6g" % edge, TEDGE0="%.6g" % (edge - 25e-12),
@@ -82,13 +82,13 @@ def sample_run(common, folder, step, edge):
 def sampling_delay(common, folder):
     """Delay from the clk pin edge to the instant at which the slicer samples its input.
 
-    A step at the post-amplifier gate is moved against one clock edge until the decision flips; at
-    the flip, the slicer samples where its input crosses zero.
+    A photocurrent step is moved against one clock edge until the decision flips; at the flip, the
+    slicer samples where its input crosses zero.
     """
-    edge = 3e-9
+    edge = 3.5e-9
     runs = iter(range(100))
     flip = prbs.flip_point(lambda step: sample_run(common, folder / ("sample_%d" % next(runs)), step, edge)[0],
-                           edge - 500e-12, edge + 400e-12, 10)
+                           edge - 800e-12, edge + 400e-12, 10)
     decided, t, slicer, clock = sample_run(common, folder / "sample_flip", flip, edge)
     pin = t[np.nonzero(clock > float(clock[-1]) / 2)[0][0]]
     return prbs.rising_zero_after(t, slicer, flip - 10e-12) - pin

@@ -1,4 +1,5 @@
 * DFE tap weight against code
+.include ../circuits/bias.sp
 .include ../circuits/tia.sp
 .include ../circuits/tia_dummy.sp
 .include ../circuits/postamp.sp
@@ -6,22 +7,18 @@
 .include ../circuits/tap_dac.sp
 
 vdda vdda 0 {vdd}
-vbias vbias 0 {vdd}
 vddd vddd 0 {vdd}
+bref vdda ibias i = 20u*(temper+273.15)/300.15
+rref vdda ibias 1meg
 
-* post-amplifier balanced at the TIA trip point, which the dummy TIA gives at this corner
+* front end with no photocurrent, so the TIA sits at its trip point as the offset loop holds it
+xtia iin vtia iin vdda 0 tia
+cpd iin 0 200f
 xdummy vref din din vdda 0 tia_dummy
-rtia vref vtia 150
-
+xbias ibias isum idac iloop vdda 0 bias
 xpa vtia vref pa_p pa_n vdda 0 postamp
 xsum pa_p pa_n q qb tail_tap isum outp outn vdda 0 summer
 xdac tail_tap tap4 tap3 tap2 tap1 tap0 idac 0 tap_dac
-
-* bias references
-bsum vbias isum i = 20u*(temper+273.15)/300.15
-rsum vbias isum 1meg
-bdac vbias idac i = 10u*(temper+273.15)/300.15
-rdac vbias idac 1meg
 
 * tap code and decision
 vt4 tap4 0 0

@@ -1,16 +1,17 @@
-Sampling instant of the slicer: a step at the post-amplifier gate against one clock edge
+Sampling instant of the slicer: a photocurrent step against one clock edge
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/dfe_loop.sp
+.include @ROOT@/circuits/rx_frontend.sp
 .include @ROOT@/benches/dfe_fixture.sp
 
-* step from a 0 to a 1 at @TSTEP@, about 25 mV at the slicer input
-vsignal vref gate_p pwl(0 -5m @TSTEP0@ -5m @TSTEP1@ 5m)
+* operating point at the 10 uA mean, then a 0 until a step to a 1 at @TSTEP@, about 25 mV at the
+* slicer input either way
+ipd 0 iin pwl(0 10u 0.2n 10u 0.3n 8.5u @TSTEP0@ 8.5u @TSTEP1@ 11.5u)
 
-* one edge at the clk pin, 50% at @TEDGE@, with the top level's clk wire
+* one edge at the clk pin, 50% at @TEDGE@
 vclk clksrc 0 pulse(0 {vdd} @TEDGE0@ 50p 50p 950p 100n)
 rclk clksrc clk 50
-cclk clk 0 20f
 
 * tap off
 vt4 tap4 0 0
@@ -21,10 +22,10 @@ vt0 tap0 0 0
 
 .control
 set num_threads=1
-save clk xdfe.outp xdfe.outn xdfe.sb xdfe.rb
+save clk xrx.xdfe.outp xrx.xdfe.outn xrx.xdfe.sb xrx.xdfe.rb
 tran 1p @TSTOP@
-let slicer_diff = v(xdfe.outp) - v(xdfe.outn)
-let decision = v(xdfe.rb) - v(xdfe.sb)
+let slicer_diff = v(xrx.xdfe.outp) - v(xrx.xdfe.outn)
+let decision = v(xrx.xdfe.rb) - v(xrx.xdfe.sb)
 wrdata sample.txt v(clk) slicer_diff decision
 .endc
 .end
