@@ -92,6 +92,12 @@ proc define {kind model args} {
 array set pins {}
 array set device_nets {}
 
+# net aliases
+# A net written base~tag is the net base, routed apart: mirrored halves of a block route the pins that
+# belong to the other half under an alias, so that every channel stays mirror-symmetric, and a link joins
+# the alias to its net where the two halves cross over.
+proc base {net} { return [lindex [split $net ~] 0] }
+
 # channels
 # A channel is a band of horizontal metal2 tracks at a 0.42 um pitch. Each net in it gets an interval
 # from its leftmost to its rightmost pin (or riser); intervals share a track where they are 0.5 um
@@ -136,40 +142,63 @@ proc intervals {channel pins} {
     return [lsort -real -index 1 $result]
 }
 
-# left-edge packing, pairs first; returns net -> track index
+# Left-edge packing; returns the track count and net -> track index. Pairs go first. A pair whose spans
+# are apart shares one track; one whose spans overlap takes two adjacent tracks of its own and leaves the
+# next one empty, so that no other net runs beside just one of its two wires.
+proc fits {used lo hi} {
+    foreach item $used {
+        lassign $item ulo uhi
+        if {$lo < $uhi + 0.5 && $hi > $ulo - 0.5} { return 0 }
+    }
+    return 1
+}
+
 proc pack {intervals} {
-    array set free {}
+    array set used {}
     array set track {}
     array set span {}
     foreach item $intervals { set span([lindex $item 0]) [lrange $item 1 2] }
-    set order {}
+    set apart {}
+    set overlapping {}
     foreach p $::pairs {
         lassign $p a b
-        if {[info exists span($a)] && [info exists span($b)]} { lappend order [list $a $b] }
-    }
-    foreach item $intervals {
-        set net [lindex $item 0]
-        set paired 0
-        foreach group $order { if {$net in $group} { set paired 1 } }
-        if {!$paired} { lappend order [list $net] }
+        if {![info exists span($a)] || ![info exists span($b)]} { continue }
+        lassign $span($a) alo ahi
+        lassign $span($b) blo bhi
+        if {$alo > $bhi + 0.5 || $blo > $ahi + 0.5} { lappend apart [list $a $b] } else { lappend overlapping [list $a $b] }
     }
     set count 0
+    set whole {-1e9 1e9}
+
+    # overlapping pairs: two tracks and an empty one, above everything placed so far
+    foreach group $overlapping {
+        lassign $group a b
+        set t $count
+        set used($t) [list $whole]
+        set used([expr {$t + 1}]) [list $whole]
+        set used([expr {$t + 2}]) [list $whole]
+        set track($a) $t
+        set track($b) [expr {$t + 1}]
+        set count [expr {$t + 3}]
+    }
+
+    # pairs that share a track, then single nets
+    set order $apart
+    foreach item $intervals {
+        set net [lindex $item 0]
+        if {![info exists track($net)] && [lsearch -exact [join $apart] $net] < 0} { lappend order [list $net] }
+    }
     foreach group $order {
         for {set t 0} {1} {incr t} {
+            if {![info exists used($t)]} { break }
             set ok 1
             foreach net $group {
-                lassign $span($net) lo hi
-                if {[info exists free($t)]} {
-                    foreach used $free($t) {
-                        lassign $used ulo uhi
-                        if {$lo < $uhi + 0.5 && $hi > $ulo - 0.5} { set ok 0 }
-                    }
-                }
+                if {![fits $used($t) {*}$span($net)]} { set ok 0 }
             }
             if {$ok} { break }
         }
         foreach net $group {
-            lappend free($t) $span($net)
+            lappend used($t) $span($net)
             set track($net) $t
         }
         set count [expr {max($count, $t + 1)}]
@@ -269,21 +298,64 @@ proc device_shape {d} {
     return [list $def $cx [expr {$cy - $w / 2.0}] [expr {$xr + 0.145}] $w $pins]
 }
 
-proc row {name kind x0 ybot devices} {
-    set supply [expr {$kind eq "p" ? "vddd" : "vss"}]
-    set x $x0
-    set previous 0
+# x positions along a row. A transistor whose left stripe carries the net of its left neighbour's right
+# stripe, at the same model and width, shares that stripe and its diffusion. Below 0.25 um of length the
+# two bottom gate contacts would sit closer than the poly spacing, so short devices never share.
+proc arrange {devices x0} {
+    set edge $x0
+    set previous {}
     set placed {}
     foreach d $devices {
-        if {[lindex $d 0] eq "gap"} { set x [expr {$x + [lindex $d 1]}]; continue }
+        if {[lindex $d 0] eq "gap"} {
+            set edge [expr {$edge + [lindex $d 1]}]
+            set previous {}
+            continue
+        }
         set shape [device_shape $d]
         set half [lindex $shape 3]
-        if {$previous > 0} { set x [expr {$x + $previous + 0.3 + $half}] } else { set x [expr {$x + $half}] }
-        set previous $half
-        lappend placed [list [lindex $d 0] $shape $x]
+        set shared 0
+        set x [expr {$edge + ($previous eq "" ? 0 : 0.3) + $half}]
+        if {$previous ne "" && [lindex $d 1] ne "res"} {
+            lassign $previous pd px pshape
+            if {[lindex $pd 1] eq [lindex $d 1] && [lindex $pd 2] == [lindex $d 2] \
+                    && [lindex $pd 3] >= 0.25 && [lindex $d 3] >= 0.25 && [lindex $pd 6] eq [lindex $d 5]} {
+                set pdx [lindex [lindex $pshape 5] 2 2]
+                set dx [lindex [lindex $shape 5] 1 2]
+                set x [expr {$px + $pdx - $dx}]
+                set shared 1
+            }
+        }
+        lappend placed [list [lindex $d 0] $shape $x $shared]
+        set previous [list $d $x $shape]
+        set edge [expr {$x + $half}]
     }
+    return [list $placed $edge]
+}
+
+# width of a row, so that symmetric rows can be centred on an axis
+proc row_width {devices} {
+    return [lindex [arrange $devices 0] 1]
+}
+
+# rows in a column are at least as wide as the column, so that its supply risers reach every tap
+set column_width 0
+proc centred_row {name kind axis ybot devices {extra {}}} {
+    set least $::column_width
+    set width [row_width $devices]
+    if {$width < $least} {
+        set pad [expr {($least - $width) / 2.0}]
+        set devices [list [list gap $pad] {*}$devices [list gap $pad]]
+        set width $least
+    }
+    # devices beyond the centred part follow it on the right
+    if {[llength $extra]} { set devices [concat $devices [list {gap 0.3}] $extra] }
+    return [row $name $kind [expr {$axis - $width / 2.0}] $ybot $devices]
+}
+
+proc row {name kind x0 ybot devices} {
+    set supply [expr {$kind eq "p" ? "vddd" : "vss"}]
+    lassign [arrange $devices $x0] placed x2
     set x1 $x0
-    set x2 [expr {$x + $previous}]
 
     # pins relative to a device bottom at 0
     set up {}
@@ -291,10 +363,14 @@ proc row {name kind x0 ybot devices} {
     set top 0
     set low 0
     foreach p $placed {
-        lassign $p inst shape x
+        lassign $p inst shape x shared
         lassign $shape def cx cy half height pins
+        set index 0
         foreach pin $pins {
             lassign $pin net dir dx dy
+            incr index
+            # a shared stripe rises once, from the left device
+            if {$shared && $index == 2} { continue }
             if {$dir eq "up"} {
                 lappend up [list $net up [expr {$x + $dx}] $dy]
             } else {
@@ -334,7 +410,7 @@ proc row {name kind x0 ybot devices} {
 
 # a metal4 link at y between two risers of a net, for nets that cross from one column of rows to another
 set links {}
-proc link {net y x1 x2} { lappend ::links [list $net $y $x1 $x2] }
+proc link {net y x1 x2} { lappend ::links [list [base $net] $y $x1 $x2] }
 
 # metal3 risers, drawn once every channel has its tracks; links land on them
 proc draw_risers {} {
@@ -343,7 +419,7 @@ proc draw_risers {} {
         lassign $item net y x1 x2
         foreach other $drawn {
             lassign $other onet oy ox1 ox2
-            if {$onet ne $net && abs($oy - $y) < 0.65 && $x1 < $ox2 + 0.65 && $x2 > $ox1 - 0.65} {
+            if {[base $onet] ne [base $net] && abs($oy - $y) < 0.65 && $x1 < $ox2 + 0.65 && $x2 > $ox1 - 0.65} {
                 error "links of $net and $onet at y = $y and $oy collide"
             }
         }
@@ -358,7 +434,7 @@ proc draw_risers {} {
         set ys {}
         foreach link $::links {
             lassign $link lnet ly lx1 lx2
-            if {$lnet eq $net && (abs($lx1 - $x) < 0.001 || abs($lx2 - $x) < 0.001)} { lappend ys $ly }
+            if {$lnet eq [base $net] && (abs($lx1 - $x) < 0.001 || abs($lx2 - $x) < 0.001)} { lappend ys $ly }
         }
         foreach channel $channels {
             if {![info exists ::track_y($channel,$net)]} {
@@ -370,9 +446,11 @@ proc draw_risers {} {
         }
         set lo [tcl::mathfunc::min {*}$ys]
         set hi [tcl::mathfunc::max {*}$ys]
+        # metal3 needs 0.24 um2
+        if {$hi - $lo < 0.45} { set hi [expr {$lo + 0.45}] }
         foreach other $drawn {
             lassign $other onet ox olo ohi
-            if {$onet ne $net && abs($ox - $x) < 0.65 && $lo < $ohi + 0.65 && $hi > $olo - 0.65} {
+            if {[base $onet] ne [base $net] && abs($ox - $x) < 0.65 && $lo < $ohi + 0.65 && $hi > $olo - 0.65} {
                 error "risers of $net and $onet at x = $x and $ox collide"
             }
         }
@@ -391,8 +469,36 @@ proc pin_label {net channel {port 0}} {
     set x [lindex $::track_x($channel,$net) 0]
     set y $::track_y($channel,$net)
     box [um $x] [um [expr {$y - 0.14}]] [um [expr {$x + 0.28}]] [um [expr {$y + 0.14}]]
-    label $net c m2
+    label [base $net] c m2
     if {$port} { port make }
+}
+
+# Mirrored rows. A block that must match side for side names each net's mirror net; a mirrored row is
+# its left half, from the outer end inwards, followed by the exact mirror image of that half with every
+# net replaced by its mirror. Every channel of such a row is then mirror-symmetric as well.
+array set mirror_of {}
+proc mirror_nets {args} {
+    foreach {a b} $args {
+        set ::mirror_of($a) $b
+        set ::mirror_of($b) $a
+        pair $a $b
+    }
+}
+proc mirror {net} { return [expr {[info exists ::mirror_of($net)] ? $::mirror_of($net) : $net}] }
+
+proc mirrored_row {name kind axis ybot half {extra {}}} {
+    set other {}
+    foreach d [lreverse $half] {
+        if {[lindex $d 0] eq "gap"} { lappend other $d; continue }
+        if {[lindex $d 1] eq "res"} {
+            lassign $d inst kind_res model l top bottom
+            lappend other [list ${inst}_mirror res $model $l [mirror $top] [mirror $bottom]]
+            continue
+        }
+        lassign $d inst model w l gate left right
+        lappend other [list ${inst}_mirror $model $w $l [mirror $gate] [mirror $right] [mirror $left]]
+    }
+    return [centred_row $name $kind $axis $ybot [concat $half $other] $extra]
 }
 
 # ---------------------------------------------------------------------------------------------------
@@ -457,3 +563,274 @@ proc dac {x0 y0} {
     }]
     return $y
 }
+
+# ---------------------------------------------------------------------------------------------------
+# summer
+# The main pair and the tails are common-centroid finger sets (ABBA ABBA) with dummies at both ends;
+# the tail mirror's diode sits between the two tails. The loads share one row with the degeneration
+# resistor between them and a dummy strip at each end.
+
+proc summer {axis y0} {
+    set a {nfet_01v8 4 0.5 inp outn sum_sp}
+    set b {nfet_01v8 4 0.5 inn sum_sn outp}
+    set pair_dummy {nfet_01v8 4 0.5 vss vss vss}
+    set ta {nfet_01v8 5.5 1 isum sum_sp vss}
+    set tb {nfet_01v8 5.5 1 isum vss sum_sn}
+    set name(a) xmp
+    set name(b) xmn
+
+    set y [centred_row sum0 n $axis $y0 {
+        {xsum_dummy_q1 nfet_01v8 1 0.15 vss vss vss}
+        {xnq nfet_01v8 1 0.15 q outn outn}
+        {xmq nfet_01v8 1 0.15 q outp tail_tap}
+        {xmqb nfet_01v8 1 0.15 qb tail_tap outn}
+        {xnqb nfet_01v8 1 0.15 qb outp outp}
+        {xsum_dummy_q2 nfet_01v8 1 0.15 vss vss vss}
+    }]
+    set tails [list [list xsum_dummy_t1 nfet_01v8 5.5 1 vss vss vss]]
+    foreach {side k} {a 1 b 1 b 2 a 2 a 3 b 3 b 4 a 4} { lappend tails [list $name($side)t_$k {*}[set t$side]] }
+    lappend tails {xsum_diode nfet_01v8 4 1 isum isum vss}
+    foreach {side k} {a 5 b 5 b 6 a 6 a 7 b 7 b 8 a 8} { lappend tails [list $name($side)t_$k {*}[set t$side]] }
+    lappend tails [list xsum_dummy_t2 nfet_01v8 5.5 1 vss vss vss]
+    set y [centred_row sum1 n $axis $y $tails]
+
+    set pair [list [list xsum_dummy_p1 {*}$pair_dummy]]
+    foreach {side k} {a 1 b 1 b 2 a 2 a 3 b 3 b 4 a 4} { lappend pair [list $name($side)_$k {*}[set $side]] }
+    lappend pair [list xsum_dummy_p2 {*}$pair_dummy]
+    set y [centred_row sum2 n $axis $y $pair]
+
+    set y [centred_row sum3 r $axis $y {
+        {xsum_dummy_r1 res res_high_po_5p73 12.4 vdda vdda}
+        {xrp res res_high_po_5p73 12.4 vdda outp}
+        {xrs res res_high_po_5p73 0.5 sum_sp sum_sn}
+        {xrn res res_high_po_5p73 12.4 vdda outn}
+        {xsum_dummy_r2 res res_high_po_5p73 12.4 vdda vdda}
+    }]
+    return $y
+}
+
+# ---------------------------------------------------------------------------------------------------
+# slicer
+# The set half is drawn on the left and mirrored into the reset half on the right. The input pair is a
+# common-centroid set of eight fingers (p n n p | n p p n), the tail and the equalisers are split into a
+# finger for each half, and the three pairs of nets that cross between the halves (the pair drains, the
+# regenerative outputs and the inputs) change sides in metal4 crossovers beside the axis.
+
+proc slicer {axis y0} {
+    mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb sb rb outp outn \
+        s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x
+
+    # risers of the slicer's own nets, left half; the right half mirrors them. The column's supplies,
+    # ck, sb, rb and the inputs rise in the cell's own plan.
+    foreach {net k channels} {
+        s_dp 1 {sl0.up sl1.up sl2.up}
+        s_dn~x 2 {sl0.up sl2.up}
+        s_outs 3 {sl1.up sl1.down sl2.up sl2.down}
+        s_outr~x 4 {sl1.down sl2.down sl2.up}
+        s_sn 5 {sl1.up sl1.down sl2.up sl2.down}
+        outn~x 8 {sl0.down}
+    } {
+        riser $net [expr {$axis - 0.7 * $k}] {*}$channels
+        riser [mirror $net] [expr {$axis + 0.7 * $k}] {*}$channels
+        set ::slicer_riser($net) [expr {$axis - 0.7 * $k}]
+        set ::slicer_riser([mirror $net]) [expr {$axis + 0.7 * $k}]
+    }
+    set ::slicer_riser(outp) [expr {$axis - 0.7 * 7}]
+    set ::slicer_riser(outn) [expr {$axis + 0.7 * 7}]
+
+    set p {nfet_01v8 4 0.3 outp}
+    set n {nfet_01v8 4 0.3 outn~x}
+    set y [mirrored_row sl0 n $axis $y0 [list \
+        {xsl_dummy nfet_01v8 4 0.3 vss vss vss} \
+        [list xinputp_1 {*}$p s_dp s_tail] [list xinputn_1 {*}$n s_tail s_dn~x] \
+        [list xinputn_2 {*}$n s_dn~x s_tail] [list xinputp_2 {*}$p s_tail s_dp] \
+        {xtail nfet_01v8 2 0.15 ck s_tail vss}]]
+    set y [mirrored_row sl1 n $axis $y {
+        {xsckn nfet_01v8 6 0.15 ck vss s_xsb}
+        {xsinv2n nfet_01v8 6 0.15 s_sn s_xsb sb}
+        {xsinv1n nfet_01v8 2 0.15 s_outs vss s_sn}
+        {xnlatchs nfet_01v8 4 0.15 s_outr~x s_dp s_outs}
+    }]
+    set y [mirrored_row sl2 p $axis $y {
+        {xsckp pfet_01v8 2.5 0.15 ck vddd sb}
+        {xsinv2p pfet_01v8 1 0.15 s_sn sb vddd}
+        {xsinv1p pfet_01v8 3 0.15 s_outs vddd s_sn}
+        {xplatchs pfet_01v8 2 0.15 s_outr~x s_outs vddd}
+        {xprechs pfet_01v8 3 0.15 ck vddd s_outs}
+        {xprechdp pfet_01v8 4 0.15 ck s_dp vddd}
+        {xeqd pfet_01v8 1 0.15 ck s_dp s_dn~x}
+        {xeqo pfet_01v8 0.5 0.15 ck s_outs s_outr~x}
+    }]
+
+    # crossovers: each net meets its alias from the other half
+    set y1 [expr {($::track_y(sl1.up,s_dp) + $::track_y(sl2.down,s_outs)) / 2.0}]
+    foreach {net shift} {s_dp 0 s_outs 1.4} {
+        set other [mirror $net]
+        link $net [expr {$y1 + $shift}] $::slicer_riser($net) $::slicer_riser([mirror ${other}~x])
+        link $other [expr {$y1 + $shift + 0.7}] $::slicer_riser($other) $::slicer_riser([mirror ${net}~x])
+    }
+    set y2 [expr {$::track_y(sl0.down,outp) + 0.7}]
+    link outp $y2 $::slicer_riser(outp) $::slicer_riser(outp~x)
+    link outn [expr {$y2 + 0.7}] $::slicer_riser(outn) $::slicer_riser(outn~x)
+    return $y
+}
+
+# ---------------------------------------------------------------------------------------------------
+# SR latch, mirrored like the slicer: the set side on the left, the reset side on the right. The output
+# inverter hangs on qb alone and sits at the right-hand end.
+
+proc latch {axis y0} {
+    mirror_nets sb rb l_s l_r q qb l_kqn l_kqbn l_kqp l_kqbp qb~x q~x l_r~x l_s~x
+
+    foreach {net k channels} {
+        q 1 {la0.up la1.up}
+        qb~x 2 {la0.up la0.down la1.down}
+        l_s 3 {la0.up la0.down la1.up}
+        l_r~x 4 {la1.down}
+    } {
+        riser $net [expr {$axis - 0.7 * $k}] {*}$channels
+        riser [mirror $net] [expr {$axis + 0.7 * $k}] {*}$channels
+        set ::latch_riser($net) [expr {$axis - 0.7 * $k}]
+        set ::latch_riser([mirror $net]) [expr {$axis + 0.7 * $k}]
+    }
+    riser qb~y [expr {$axis + 0.7 * 5}] la0.down la1.down
+    riser dout [expr {$axis + 0.7 * 8}] la0.up la1.up
+    set ::latch_riser(qb~y) [expr {$axis + 0.7 * 5}]
+    set ::latch_riser(dout) [expr {$axis + 0.7 * 8}]
+
+    set y [mirrored_row la0 n $axis $y0 {
+        {xsetinvn nfet_01v8 2 0.15 sb vss l_s}
+        {xkeepqn2 nfet_01v8 3 0.15 sb vss l_kqn}
+        {xkeepqn1 nfet_01v8 3 0.15 qb~x l_kqn q}
+        {xsetdown nfet_01v8 5 0.15 l_s qb~x vss}
+    } {
+        {xoutn nfet_01v8 0.5 0.15 qb~y vss dout}
+    }]
+    set y [mirrored_row la1 p $axis $y {
+        {xsetinvp pfet_01v8 4 0.15 sb vddd l_s}
+        {xkeepqp2 pfet_01v8 4 0.15 l_r~x vddd l_kqp}
+        {xkeepqp1 pfet_01v8 4 0.15 qb~x l_kqp q}
+        {xsetup pfet_01v8 6 0.15 sb q vddd}
+    } {
+        {xoutp pfet_01v8 1 0.15 qb~y vddd dout}
+    }]
+
+    # crossovers
+    set y1 [expr {$::track_y(la0.up,q) + 0.7}]
+    link q $y1 $::latch_riser(q) $::latch_riser(q~x)
+    link qb [expr {$y1 + 0.7}] $::latch_riser(qb) $::latch_riser(qb~x)
+    link l_s [expr {$y1 + 1.4}] $::latch_riser(l_s) $::latch_riser(l_s~x)
+    link l_r [expr {$y1 + 2.1}] $::latch_riser(l_r) $::latch_riser(l_r~x)
+    link qb [expr {$y1 + 2.8}] $::latch_riser(qb) $::latch_riser(qb~y)
+    return $y
+}
+
+# ---------------------------------------------------------------------------------------------------
+# clock buffer; the second inverter's PMOS is four fingers
+
+proc clock_buffer {axis y0} {
+    set y [centred_row ck0 n $axis $y0 {
+        {xfirstn nfet_01v8 4 0.15 clk vss ckb}
+        {xsecondn nfet_01v8 6 0.15 ckb ck vss}
+    }]
+    set y [centred_row ck1 p $axis $y {
+        {xfirstp pfet_01v8 3 0.15 clk vddd ckb}
+        {xsecondp_1 pfet_01v8 4 0.15 ckb ck vddd}
+        {xsecondp_2 pfet_01v8 4 0.15 ckb vddd ck}
+        {xsecondp_3 pfet_01v8 4 0.15 ckb ck vddd}
+        {xsecondp_4 pfet_01v8 4 0.15 ckb vddd ck}
+    }]
+    return $y
+}
+
+# ---------------------------------------------------------------------------------------------------
+# the cell
+# The tap DAC sits at the bottom left with the summer above it. The latch, the slicer and the clock
+# buffer stack in a column on the right, the latch level with the summer's tap pair and the slicer
+# level with its main pair, so that q, qb, outp and outn cross over in short metal4 links.
+
+proc main {} {
+    set left 24.25
+    set right 52.0
+
+    # summer risers
+    foreach {a b} {outp outn sum_sp sum_sn inp inn q qb} { pair $a $b }
+    foreach {net dx} {outp -3.0 outn 3.0} {
+        riser $net [expr {$left + $dx}] sum0.up sum2.up sum3.down
+    }
+    riser sum_sp [expr {$left - 4.5}] sum1.up sum2.up sum3.up
+    riser sum_sn [expr {$left + 4.5}] sum1.up sum2.up sum3.down
+    riser isum $left sum1.down sum1.up
+    riser q [expr {$left - 1.5}] sum0.down
+    riser qb [expr {$left + 1.5}] sum0.down
+    riser tail_tap 12.0 dac6.up sum0.up
+    riser vdda [expr {$left - 7.0}] sum3.up sum3.down
+    foreach dx {-8.0 8.0} {
+        riser vss [expr {$left + $dx}] dac5.tap sum0.tap sum0.down sum0.up sum1.tap sum1.down sum1.up \
+            sum2.tap sum2.down sum2.up sum3.tap
+    }
+
+    # right column: ck on the axis, then the nets that pass between its blocks, and its supplies
+    riser ck $right sl0.down sl1.down sl2.down ck0.up ck1.up
+    riser clk [expr {$right - 1.4}] ck0.down ck1.down
+    riser ckb [expr {$right + 1.4}] ck0.up ck0.down ck1.up ck1.down
+    foreach side {-1 1} {
+        set net [expr {$side < 0 ? "sb" : "rb"}]
+        riser $net [expr {$right + $side * 4.2}] la0.down la1.down sl1.up sl2.up
+        set net [expr {$side < 0 ? "outp" : "outn"}]
+        riser $net [expr {$right + $side * 4.9}] sl0.down
+        riser vss [expr {$right + $side * 6.3}] la0.tap la0.up sl0.tap sl0.up sl0.down sl1.tap sl1.up ck0.tap ck0.up
+        riser vddd [expr {$right + $side * 7.0}] la1.tap la1.up sl2.tap sl2.up ck1.tap ck1.up
+    }
+
+    # ports that end on a track
+    foreach {net x} {tap4 5.0 tap3 5.5 tap2 6.0 tap1 6.5 tap0 7.0 idac 1.3} { port_point $net $x dac6.down }
+    foreach {net x} {inp 0.5 inn 1.0} { port_point $net $x sum2.down }
+    port_point isum 0.5 sum1.down
+    port_point vdda 0.5 sum3.up
+    port_point clk [expr {$right + 8.0}] ck0.down
+
+    # rows
+    set y [dac 0 0]
+    set y_latch $y
+    set ::column_width 17.5
+    summer $left $y
+    set ::column_width 15.0
+    set y [latch $right $y_latch]
+    set y [slicer $right $y]
+    clock_buffer $right $y
+
+    # links between blocks
+    link q [expr {$::track_y(sum0.down,q)}] [expr {$left - 1.5}] $::latch_riser(q)
+    link qb [expr {$::track_y(sum0.down,q) - 0.7}] [expr {$left + 1.5}] $::latch_riser(qb)
+    set y_in [expr {$::track_y(sl0.down,outp) - 0.7}]
+    link outp $y_in [expr {$left - 3.0}] [expr {$right - 4.9}]
+    link outn [expr {$y_in - 0.7}] [expr {$left + 3.0}] [expr {$right + 4.9}]
+    link vss [expr {$::track_y(sum1.tap,vss)}] [expr {$left + 8.0}] [expr {$right - 6.3}]
+    draw_risers
+
+    # ports and probed nets
+    foreach {net channel} {inp sum2.down inn sum2.down clk ck0.down tap4 dac6.down tap3 dac6.down
+                           tap2 dac6.down tap1 dac6.down tap0 dac6.down isum sum1.down idac dac6.down
+                           dout la0.up vdda sum3.up vddd la1.up vss dac0.up} {
+        pin_label $net $channel 1
+    }
+    foreach {net channel} {ck sl0.down sb la0.down rb la0.down q la0.up qb la0.up outp sum0.up
+                           outn sum0.up tail_tap sum0.up} {
+        pin_label $net $channel
+    }
+}
+
+if {[catch {main} message]} {
+    puts stderr "layout failed: $message"
+    exit 1
+}
+select top cell
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "Magic DRC errors: $errors"
+if {$errors > 0} { puts [drc listall why] }
+gds write $top.gds
+quit -noprompt
