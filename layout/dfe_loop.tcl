@@ -339,6 +339,7 @@ proc row_width {devices} {
 
 # rows in a column are at least as wide as the column, so that its supply risers reach every tap
 set column_width 0
+set riser_pitch 1.05
 proc centred_row {name kind axis ybot devices {extra {}}} {
     set least $::column_width
     set width [row_width $devices]
@@ -559,53 +560,93 @@ proc dac {x0 y0} {
         {xs1 nfet_01v8 1 0.15 tap1 tail_tap b1}
         {xs0 nfet_01v8 1 0.15 tap0 tail_tap b0}
         {gap 1.0}
-        {xdac_diode nfet_01v8 5.5 4 idac idac vss}
+        {xdac_diode_1 nfet_01v8 1 4 idac idac vss}
+        {xdac_diode_2 nfet_01v8 1 4 idac vss idac}
+        {xdac_diode_3 nfet_01v8 1 4 idac idac vss}
+        {xdac_diode_4 nfet_01v8 1 4 idac vss idac}
     }]
     return $y
 }
 
 # ---------------------------------------------------------------------------------------------------
 # summer
-# The main pair and the tails are common-centroid finger sets (ABBA ABBA) with dummies at both ends;
-# the tail mirror's diode sits between the two tails. The loads share one row with the degeneration
-# resistor between them and a dummy strip at each end.
+# Mirrored like the slicer: the q side (main-pair drain outp, tail node sum_sn, input inn) on the left.
+# The main pair and the tails are common-centroid finger sets (ABBA ABBA a half), the tail mirror's diode
+# is split across the axis, and the loads and the degeneration strips each have a dummy at both ends.
 
 proc summer {axis y0} {
-    set a {nfet_01v8 4 0.5 inp outn sum_sp}
-    set b {nfet_01v8 4 0.5 inn sum_sn outp}
-    set pair_dummy {nfet_01v8 4 0.5 vss vss vss}
-    set ta {nfet_01v8 5.5 1 isum sum_sp vss}
-    set tb {nfet_01v8 5.5 1 isum vss sum_sn}
-    set name(a) xmp
-    set name(b) xmn
+    mirror_nets inn inp outp outn sum_sn sum_sp q qb inp~x inn~x outn~x outp~x sum_sp~x sum_sn~x
 
-    set y [centred_row sum0 n $axis $y0 {
-        {xsum_dummy_q1 nfet_01v8 1 0.15 vss vss vss}
-        {xnq nfet_01v8 1 0.15 q outn outn}
+    # sizes, as in circuits/summer.sp
+    set pair_w 4
+    set pair_l 0.5
+    set tail_w 8.8
+    set tail_l 1
+    set load_l 16.34
+    set degeneration_l 3
+
+    # q and outp rise at the same offsets as in the latch and the slicer, so that the links to them
+    # are equal for both halves
+    foreach {net k channels} {
+        q 1 {sum0.down}
+        sum_sn 2 {sum1.up sum2.up sum4.up}
+        inn 4 {sum2.down}
+        outn~x 5 {sum0.up sum2.up}
+        sum_sp~x 6 {sum1.up sum2.up sum4.down}
+        outp 7 {sum0.up sum2.up sum3.down}
+        inp~x 8 {sum2.down}
+    } {
+        riser $net [expr {$axis - $::riser_pitch * $k}] {*}$channels
+        riser [mirror $net] [expr {$axis + $::riser_pitch * $k}] {*}$channels
+        set ::summer_riser($net) [expr {$axis - $::riser_pitch * $k}]
+        set ::summer_riser([mirror $net]) [expr {$axis + $::riser_pitch * $k}]
+    }
+    riser isum $axis sum1.down sum1.up
+    riser tail_tap $axis sum0.up
+
+    set y [mirrored_row sum0 n $axis $y0 {
+        {xsum_dummy_q nfet_01v8 1 0.15 vss vss vss}
+        {xnq nfet_01v8 1 0.15 q outn~x outn~x}
         {xmq nfet_01v8 1 0.15 q outp tail_tap}
-        {xmqb nfet_01v8 1 0.15 qb tail_tap outn}
-        {xnqb nfet_01v8 1 0.15 qb outp outp}
-        {xsum_dummy_q2 nfet_01v8 1 0.15 vss vss vss}
     }]
-    set tails [list [list xsum_dummy_t1 nfet_01v8 5.5 1 vss vss vss]]
-    foreach {side k} {a 1 b 1 b 2 a 2 a 3 b 3 b 4 a 4} { lappend tails [list $name($side)t_$k {*}[set t$side]] }
-    lappend tails {xsum_diode nfet_01v8 4 1 isum isum vss}
-    foreach {side k} {a 5 b 5 b 6 a 6 a 7 b 7 b 8 a 8} { lappend tails [list $name($side)t_$k {*}[set t$side]] }
-    lappend tails [list xsum_dummy_t2 nfet_01v8 5.5 1 vss vss vss]
-    set y [centred_row sum1 n $axis $y $tails]
 
-    set pair [list [list xsum_dummy_p1 {*}$pair_dummy]]
-    foreach {side k} {a 1 b 1 b 2 a 2 a 3 b 3 b 4 a 4} { lappend pair [list $name($side)_$k {*}[set $side]] }
-    lappend pair [list xsum_dummy_p2 {*}$pair_dummy]
-    set y [centred_row sum2 n $axis $y $pair]
+    set tails [list [list xsum_dummy_t nfet_01v8 $tail_w $tail_l vss vss vss]]
+    foreach {name k stripes} {
+        xmtn 1 {sum_sn vss} xmtp 1 {vss sum_sp~x} xmtp 2 {sum_sp~x vss} xmtn 2 {vss sum_sn}
+        xmtn 3 {sum_sn vss} xmtp 3 {vss sum_sp~x} xmtp 4 {sum_sp~x vss} xmtn 4 {vss sum_sn}
+    } {
+        lappend tails [list ${name}_$k nfet_01v8 $tail_w $tail_l isum {*}$stripes]
+    }
+    lappend tails [list xsum_diode nfet_01v8 2 $tail_l isum isum vss]
+    set y [mirrored_row sum1 n $axis $y $tails]
 
-    set y [centred_row sum3 r $axis $y {
-        {xsum_dummy_r1 res res_high_po_5p73 12.4 vdda vdda}
-        {xrp res res_high_po_5p73 12.4 vdda outp}
-        {xrs res res_high_po_5p73 0.5 sum_sp sum_sn}
-        {xrn res res_high_po_5p73 12.4 vdda outn}
-        {xsum_dummy_r2 res res_high_po_5p73 12.4 vdda vdda}
-    }]
+    set pair [list [list xsum_dummy_p nfet_01v8 $pair_w $pair_l vss vss vss]]
+    foreach {name gate k stripes} {
+        xmn inn 1 {outp sum_sn} xmp inp~x 1 {sum_sp~x outn~x} xmp inp~x 2 {outn~x sum_sp~x} xmn inn 2 {sum_sn outp}
+        xmn inn 3 {outp sum_sn} xmp inp~x 3 {sum_sp~x outn~x} xmp inp~x 4 {outn~x sum_sp~x} xmn inn 4 {sum_sn outp}
+    } {
+        lappend pair [list ${name}_$k nfet_01v8 $pair_w $pair_l $gate {*}$stripes]
+    }
+    set y [mirrored_row sum2 n $axis $y $pair]
+
+    set y [mirrored_row sum3 r $axis $y [list \
+        [list xsum_dummy_load res res_high_po_5p73 $load_l vdda vdda] \
+        [list xrp_1 res res_high_po_5p73 $load_l vdda outp] \
+        [list xrp_2 res res_high_po_5p73 $load_l vdda outp]]]
+    set y [mirrored_row sum4 r $axis $y [list \
+        [list xsum_dummy_degeneration res res_high_po_5p73 $degeneration_l vss vss] \
+        [list xrs_1 res res_high_po_5p73 $degeneration_l sum_sn sum_sp~x] \
+        [list xrs_2 res res_high_po_5p73 $degeneration_l sum_sn sum_sp~x]]]
+
+    # crossovers
+    set y1 [expr {$::track_y(sum2.up,outp) + 0.8}]
+    link outp $y1 $::summer_riser(outp) $::summer_riser(outp~x)
+    link outn [expr {$y1 + 0.7}] $::summer_riser(outn) $::summer_riser(outn~x)
+    link sum_sn [expr {$y1 + 1.4}] $::summer_riser(sum_sn) $::summer_riser(sum_sn~x)
+    link sum_sp [expr {$y1 + 2.1}] $::summer_riser(sum_sp) $::summer_riser(sum_sp~x)
+    set y2 [expr {$::track_y(sum2.down,inn) - 0.6}]
+    link inn $y2 $::summer_riser(inn) $::summer_riser(inn~x)
+    link inp [expr {$y2 - 0.7}] $::summer_riser(inp) $::summer_riser(inp~x)
     return $y
 }
 
@@ -621,37 +662,36 @@ proc slicer {axis y0} {
         s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x
 
     # risers of the slicer's own nets, left half; the right half mirrors them. The column's supplies,
-    # ck, sb, rb and the inputs rise in the cell's own plan.
+    # ck, sb, rb and the inputs rise in the cell's own plan. Metal3 is thick, so the risers keep 1.05 um
+    # apart and a net never rises beside its complement's alias, which swings the other way.
     foreach {net k channels} {
-        s_dp 1 {sl0.up sl1.up sl2.up}
-        s_dn~x 2 {sl0.up sl2.up}
-        s_outs 3 {sl1.up sl1.down sl2.up sl2.down}
-        s_outr~x 4 {sl1.down sl2.down sl2.up}
-        s_sn 5 {sl1.up sl1.down sl2.up sl2.down}
+        s_dp 1 {sl0.up sl1.up}
+        s_outs 2 {sl0.up sl0.down sl1.up sl1.down}
+        s_sn 3 {sl0.up sl0.down sl1.up sl1.down}
+        s_dn~x 4 {sl0.up sl1.up}
+        s_outr~x 5 {sl0.down sl1.down sl1.up}
         outn~x 8 {sl0.down}
     } {
-        riser $net [expr {$axis - 0.7 * $k}] {*}$channels
-        riser [mirror $net] [expr {$axis + 0.7 * $k}] {*}$channels
-        set ::slicer_riser($net) [expr {$axis - 0.7 * $k}]
-        set ::slicer_riser([mirror $net]) [expr {$axis + 0.7 * $k}]
+        riser $net [expr {$axis - $::riser_pitch * $k}] {*}$channels
+        riser [mirror $net] [expr {$axis + $::riser_pitch * $k}] {*}$channels
+        set ::slicer_riser($net) [expr {$axis - $::riser_pitch * $k}]
+        set ::slicer_riser([mirror $net]) [expr {$axis + $::riser_pitch * $k}]
     }
-    set ::slicer_riser(outp) [expr {$axis - 0.7 * 7}]
-    set ::slicer_riser(outn) [expr {$axis + 0.7 * 7}]
+    set ::slicer_riser(outp) [expr {$axis - $::riser_pitch * 7}]
+    set ::slicer_riser(outn) [expr {$axis + $::riser_pitch * 7}]
 
     set p {nfet_01v8 4 0.3 outp}
     set n {nfet_01v8 4 0.3 outn~x}
     set y [mirrored_row sl0 n $axis $y0 [list \
+        {xsckn nfet_01v8 6 0.15 ck vss s_xsb} \
+        {xsinv2n nfet_01v8 6 0.15 s_sn s_xsb sb} \
+        {xsinv1n nfet_01v8 2 0.15 s_outs vss s_sn} \
+        {xnlatchs nfet_01v8 4 0.15 s_outr~x s_outs s_dp} \
         {xsl_dummy nfet_01v8 4 0.3 vss vss vss} \
         [list xinputp_1 {*}$p s_dp s_tail] [list xinputn_1 {*}$n s_tail s_dn~x] \
         [list xinputn_2 {*}$n s_dn~x s_tail] [list xinputp_2 {*}$p s_tail s_dp] \
         {xtail nfet_01v8 2 0.15 ck s_tail vss}]]
-    set y [mirrored_row sl1 n $axis $y {
-        {xsckn nfet_01v8 6 0.15 ck vss s_xsb}
-        {xsinv2n nfet_01v8 6 0.15 s_sn s_xsb sb}
-        {xsinv1n nfet_01v8 2 0.15 s_outs vss s_sn}
-        {xnlatchs nfet_01v8 4 0.15 s_outr~x s_dp s_outs}
-    }]
-    set y [mirrored_row sl2 p $axis $y {
+    set y [mirrored_row sl1 p $axis $y {
         {xsckp pfet_01v8 2.5 0.15 ck vddd sb}
         {xsinv2p pfet_01v8 1 0.15 s_sn sb vddd}
         {xsinv1p pfet_01v8 3 0.15 s_outs vddd s_sn}
@@ -663,11 +703,11 @@ proc slicer {axis y0} {
     }]
 
     # crossovers: each net meets its alias from the other half
-    set y1 [expr {($::track_y(sl1.up,s_dp) + $::track_y(sl2.down,s_outs)) / 2.0}]
-    foreach {net shift} {s_dp 0 s_outs 1.4} {
-        set other [mirror $net]
-        link $net [expr {$y1 + $shift}] $::slicer_riser($net) $::slicer_riser([mirror ${other}~x])
-        link $other [expr {$y1 + $shift + 0.7}] $::slicer_riser($other) $::slicer_riser([mirror ${net}~x])
+    # The four links stack dp, outs, outr, dn, so that each drain link sits as far from the opposite
+    # output's link as its mirror does.
+    set y1 [expr {$::track_y(sl1.down,s_outs) + 0.7}]
+    foreach {net shift} {s_dp 0 s_outs 0.7 s_outr 1.4 s_dn 2.1} {
+        link $net [expr {$y1 + $shift}] $::slicer_riser($net) $::slicer_riser(${net}~x)
     }
     set y2 [expr {$::track_y(sl0.down,outp) + 0.7}]
     link outp $y2 $::slicer_riser(outp) $::slicer_riser(outp~x)
@@ -688,15 +728,15 @@ proc latch {axis y0} {
         l_s 3 {la0.up la0.down la1.up}
         l_r~x 4 {la1.down}
     } {
-        riser $net [expr {$axis - 0.7 * $k}] {*}$channels
-        riser [mirror $net] [expr {$axis + 0.7 * $k}] {*}$channels
-        set ::latch_riser($net) [expr {$axis - 0.7 * $k}]
-        set ::latch_riser([mirror $net]) [expr {$axis + 0.7 * $k}]
+        riser $net [expr {$axis - $::riser_pitch * $k}] {*}$channels
+        riser [mirror $net] [expr {$axis + $::riser_pitch * $k}] {*}$channels
+        set ::latch_riser($net) [expr {$axis - $::riser_pitch * $k}]
+        set ::latch_riser([mirror $net]) [expr {$axis + $::riser_pitch * $k}]
     }
-    riser qb~y [expr {$axis + 0.7 * 5}] la0.down la1.down
-    riser dout [expr {$axis + 0.7 * 8}] la0.up la1.up
-    set ::latch_riser(qb~y) [expr {$axis + 0.7 * 5}]
-    set ::latch_riser(dout) [expr {$axis + 0.7 * 8}]
+    riser qb~y [expr {$axis + $::riser_pitch * 5}] la0.down la1.down
+    riser dout [expr {$axis + $::riser_pitch * 8}] la0.up la1.up
+    set ::latch_riser(qb~y) [expr {$axis + $::riser_pitch * 5}]
+    set ::latch_riser(dout) [expr {$axis + $::riser_pitch * 8}]
 
     set y [mirrored_row la0 n $axis $y0 {
         {xsetinvn nfet_01v8 2 0.15 sb vss l_s}
@@ -751,62 +791,51 @@ proc clock_buffer {axis y0} {
 
 proc main {} {
     set left 24.25
-    set right 52.0
+    set right 60.0
+    set pitch $::riser_pitch
 
-    # summer risers
-    foreach {a b} {outp outn sum_sp sum_sn inp inn q qb} { pair $a $b }
-    foreach {net dx} {outp -3.0 outn 3.0} {
-        riser $net [expr {$left + $dx}] sum0.up sum2.up sum3.down
-    }
-    riser sum_sp [expr {$left - 4.5}] sum1.up sum2.up sum3.up
-    riser sum_sn [expr {$left + 4.5}] sum1.up sum2.up sum3.down
-    riser isum $left sum1.down sum1.up
-    riser q [expr {$left - 1.5}] sum0.down
-    riser qb [expr {$left + 1.5}] sum0.down
-    riser tail_tap 12.0 dac6.up sum0.up
-    riser vdda [expr {$left - 7.0}] sum3.up sum3.down
-    foreach dx {-8.0 8.0} {
-        riser vss [expr {$left + $dx}] dac5.tap sum0.tap sum0.down sum0.up sum1.tap sum1.down sum1.up \
-            sum2.tap sum2.down sum2.up sum3.tap
+    # left column: the summer's supplies
+    foreach side {-1 1} {
+        riser vss [expr {$left + $side * 9 * $pitch}] dac5.tap sum0.tap sum0.down sum0.up sum1.tap sum1.down \
+            sum1.up sum2.tap sum2.down sum2.up sum3.tap sum4.tap sum4.up sum4.down
+        riser vdda [expr {$left + $side * 10 * $pitch}] sum3.up sum3.down
     }
 
     # right column: ck on the axis, then the nets that pass between its blocks, and its supplies
-    riser ck $right sl0.down sl1.down sl2.down ck0.up ck1.up
+    riser ck $right sl0.down sl1.down ck0.up ck1.up
     riser clk [expr {$right - 1.4}] ck0.down ck1.down
     riser ckb [expr {$right + 1.4}] ck0.up ck0.down ck1.up ck1.down
     foreach side {-1 1} {
         set net [expr {$side < 0 ? "sb" : "rb"}]
-        riser $net [expr {$right + $side * 4.2}] la0.down la1.down sl1.up sl2.up
+        riser $net [expr {$right + $side * 6 * $pitch}] la0.down la1.down sl0.up sl1.up
         set net [expr {$side < 0 ? "outp" : "outn"}]
-        riser $net [expr {$right + $side * 4.9}] sl0.down
-        riser vss [expr {$right + $side * 6.3}] la0.tap la0.up sl0.tap sl0.up sl0.down sl1.tap sl1.up ck0.tap ck0.up
-        riser vddd [expr {$right + $side * 7.0}] la1.tap la1.up sl2.tap sl2.up ck1.tap ck1.up
+        riser $net [expr {$right + $side * 7 * $pitch}] sl0.down
+        riser vss [expr {$right + $side * 9 * $pitch}] la0.tap la0.up sl0.tap sl0.up sl0.down ck0.tap ck0.up
+        riser vddd [expr {$right + $side * 10 * $pitch}] la1.tap la1.up sl1.tap sl1.up ck1.tap ck1.up
     }
+    riser tail_tap 12.0 dac6.up
 
     # ports that end on a track
     foreach {net x} {tap4 5.0 tap3 5.5 tap2 6.0 tap1 6.5 tap0 7.0 idac 1.3} { port_point $net $x dac6.down }
-    foreach {net x} {inp 0.5 inn 1.0} { port_point $net $x sum2.down }
-    port_point isum 0.5 sum1.down
-    port_point vdda 0.5 sum3.up
-    port_point clk [expr {$right + 8.0}] ck0.down
+    port_point clk [expr {$right + 12.0}] ck0.down
 
     # rows
     set y [dac 0 0]
-    set y_latch $y
-    set ::column_width 17.5
+    set y_top $y
+    set ::column_width 22.0
     summer $left $y
-    set ::column_width 15.0
-    set y [latch $right $y_latch]
+    set y [latch $right $y_top]
     set y [slicer $right $y]
     clock_buffer $right $y
 
     # links between blocks
-    link q [expr {$::track_y(sum0.down,q)}] [expr {$left - 1.5}] $::latch_riser(q)
-    link qb [expr {$::track_y(sum0.down,q) - 0.7}] [expr {$left + 1.5}] $::latch_riser(qb)
+    link tail_tap [expr {$y_top - 0.2}] 12.0 $left
+    link q [expr {$::track_y(sum0.down,q) + 0.7}] $::summer_riser(q) $::latch_riser(q)
+    link qb [expr {$::track_y(sum0.down,q) + 1.4}] $::summer_riser(qb) $::latch_riser(qb)
     set y_in [expr {$::track_y(sl0.down,outp) - 0.7}]
-    link outp $y_in [expr {$left - 3.0}] [expr {$right - 4.9}]
-    link outn [expr {$y_in - 0.7}] [expr {$left + 3.0}] [expr {$right + 4.9}]
-    link vss [expr {$::track_y(sum1.tap,vss)}] [expr {$left + 8.0}] [expr {$right - 6.3}]
+    link outp $y_in $::summer_riser(outp) $::slicer_riser(outp)
+    link outn [expr {$y_in - 0.7}] $::summer_riser(outn) $::slicer_riser(outn)
+    link vss [expr {$::track_y(sum1.tap,vss)}] [expr {$left + 9 * $pitch}] [expr {$right - 9 * $pitch}]
     draw_risers
 
     # ports and probed nets
