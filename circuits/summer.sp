@@ -5,13 +5,20 @@
 * Plain pull-ups keep the output pole near 30 ps with the slicer attached, so the tap step
 * settles and the slicer kicks die out well before the next sample. The common mode sits
 * about 0.2 V below vdda.
-xrp vdda outp vss sky130_fd_pr__res_high_po w=4 l=8.6 $ 0.8 k, 0.18 V drop at 0.22 mA
-xrn vdda outn vss sky130_fd_pr__res_high_po w=4 l=8.6
+xrp vdda outp vss sky130_fd_pr__res_high_po w=5.73 l=12.85 $ 0.8 k, 0.18 V drop at 0.22 mA, head 7%
+xrn vdda outn vss sky130_fd_pr__res_high_po w=5.73 l=12.85
 
 * main pair
 xmp outn inp sp vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 um2 for the offset, drain shared
 xmn outp inn sn vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrs sp sn vss sky130_fd_pr__res_high_po w=8 l=0.5 $ about 70 ohm, mostly contact head: gain 1.4
+
+* degeneration
+* Four strips at a drawable width, each long enough that the body, not the contact head,
+* sets the value and its temperature coefficient.
+xrs1 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3.84 $ 4 x 290 ohm for a gain of 1.4, head a fifth
+xrs2 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3.84
+xrs3 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3.84
+xrs4 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3.84
 
 * tails
 xmd isum isum vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode
