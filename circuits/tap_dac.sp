@@ -2,7 +2,10 @@
 .subckt tap_dac out tap4 tap3 tap2 tap1 tap0 idac vss
 
 * bias diode
-xmd idac idac vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ 10 uA for 5.5 units: 1.8 uA a unit into the 0.8 k loads
+xmd1 idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA for 4 units: 2.5 uA a unit into the 0.5 k loads
+xmd2 idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd3 idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd4 idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit switches
 xs4 out tap4 b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
