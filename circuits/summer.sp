@@ -11,18 +11,19 @@ xrn1 vdda outn vss sky130_fd_pr__res_high_po w=5.73 l=16.34
 xrn2 vdda outn vss sky130_fd_pr__res_high_po w=5.73 l=16.34
 
 * main pair
-xmp1 outn inp sp vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ drain shared
+xmp1 outn inp sp vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 16 um2 a side for the offset
 xmp2 outn inp sp vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmn1 outp inn sn vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmn2 outp inn sn vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * degeneration
 * Four strips at a drawable width, each long enough that the body, not the contact head,
-* sets most of the value.
-xrs1 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=6.75 $ 4 x 460 ohm for a gain of 1.4
-xrs2 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=6.75
-xrs3 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=6.75
-xrs4 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=6.75
+* sets most of the value. A gain of 1.5 divides down the slicer's offset. More gain would
+* compress a 150 mV input by over 5% at tt, because the output swing is held to twice the drop.
+xrs1 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3 $ 4 x 240 ohm, head a quarter
+xrs2 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3
+xrs3 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3
+xrs4 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3
 
 * tails
 xmd isum isum vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode
