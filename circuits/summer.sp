@@ -3,7 +3,7 @@
 
 * loads
 * The slicer's input pair takes its gate charge from these nodes at the sampling instant, so
-* they are kept at 0.5 k, with 0.35 mA a side for a 0.18 V drop. At 0.4 k the stage pole
+* they are kept at 0.5 k, with 0.38 mA a side for a 0.19 V drop. At 0.4 k the stage pole
 * passed the ac bench's 20 GHz sweep at the fast corners, for only two points less kick.
 xrp1 vdda outp vss sky130_fd_pr__res_high_po w=5.73 l=16.34 $ 1 k a strip, two a side for ABBA placement
 xrp2 vdda outp vss sky130_fd_pr__res_high_po w=5.73 l=16.34
@@ -27,7 +27,7 @@ xrs4 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3
 
 * tails
 xmd isum isum vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode
-xmtp sp isum vss vss sky130_fd_pr__nfet_01v8 w=70.4 nf=8 l=1 ad=10.21 as=12.76 pd=72.72 ps=90.9 $ 17.6x: 0.35 mA a side
+xmtp sp isum vss vss sky130_fd_pr__nfet_01v8 w=70.4 nf=8 l=1 ad=10.21 as=12.76 pd=72.72 ps=90.9 $ 17.6x, 0.38 mA a side at tt
 xmtn sn isum vss vss sky130_fd_pr__nfet_01v8 w=70.4 nf=8 l=1 ad=10.21 as=12.76 pd=72.72 ps=90.9
 
 * tap pair

@@ -6,10 +6,9 @@ vdda vdda 0 {vdd}
 vbias vbias 0 {vdd}
 vddd vddd 0 {vdd}
 
-* inputs at the typical post-amplifier common mode
+* inputs at the post-amplifier common mode
 * The offset loop nulls the post-amplifier output, so the summer inputs are driven equal here.
-.param vcm = 1.6
-vcm cm 0 {vcm}
+vcm cm 0 {vdd - 0.4}
 vinp inp_src cm 0
 einn inn_src cm inp_src cm -1
 rinp inp_src inp 600
@@ -35,10 +34,10 @@ vqb dqb 0 0
 xiq q dq vddd vddd 0 0 inverter_bench
 xiqb qb dqb vddd vddd 0 0 inverter_bench
 
-* slicer input stand-in
+* slicer input pair as load
 vsl slc 0 0.5
-xslp slc outp slc 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsln slc outn slc 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xslp slc outp slc 0 sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsln slc outn slc 0 sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwp outp 0 10f
 cwn outn 0 10f
 

@@ -44,10 +44,10 @@ xiqb qb dqb vddd vddd 0 0 inverter_bench
 cwq q 0 10f
 cwqb qb 0 10f
 
-* slicer input stand-in
+* slicer input pair as load
 vsl slc 0 0.5
-xslp slc outp slc 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xsln slc outn slc 0 sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xslp slc outp slc 0 sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsln slc outn slc 0 sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwp outp 0 10f
 cwn outn 0 10f
 
