@@ -2,21 +2,33 @@
 .subckt summer inp inn q qb tail_tap isum outp outn vdda vss
 
 * loads
-* Plain pull-ups keep the output pole near 30 ps with the slicer attached, so the tap step
-* settles and the slicer kicks die out well before the next sample. The common mode sits
-* about 0.2 V below vdda.
-xrp vdda outp vss sky130_fd_pr__res_high_po w=4 l=8.6 $ 0.8 k, 0.18 V drop at 0.22 mA
-xrn vdda outn vss sky130_fd_pr__res_high_po w=4 l=8.6
+* The slicer's input pair takes its gate charge from these nodes at the sampling instant, so
+* they are kept at 0.5 k, with 0.38 mA a side for a 0.19 V drop. At 0.4 k the stage pole
+* passed the ac bench's 20 GHz sweep at the fast corners, for only two points less kick.
+xrp1 vdda outp vss sky130_fd_pr__res_high_po w=5.73 l=16.34 $ 1 k a strip, two a side for ABBA placement
+xrp2 vdda outp vss sky130_fd_pr__res_high_po w=5.73 l=16.34
+xrn1 vdda outn vss sky130_fd_pr__res_high_po w=5.73 l=16.34
+xrn2 vdda outn vss sky130_fd_pr__res_high_po w=5.73 l=16.34
 
 * main pair
-xmp outn inp sp vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 um2 for the offset, drain shared
-xmn outp inn sn vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xrs sp sn vss sky130_fd_pr__res_high_po w=8 l=0.5 $ about 70 ohm, mostly contact head: gain 1.4
+xmp1 outn inp sp vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 16 um2 a side for the offset
+xmp2 outn inp sp vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmn1 outp inn sn vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmn2 outp inn sn vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.5 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* degeneration
+* Four strips at a drawable width, each long enough that the body, not the contact head,
+* sets most of the value. A gain of 1.5 divides down the slicer's offset. More gain would
+* compress a 150 mV input by over 5% at tt, because the output swing is held to twice the drop.
+xrs1 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3 $ 4 x 240 ohm, head a quarter
+xrs2 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3
+xrs3 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3
+xrs4 sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3
 
 * tails
 xmd isum isum vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA diode
-xmtp sp isum vss vss sky130_fd_pr__nfet_01v8 w=44 nf=4 l=1 ad=6.38 as=9.57 pd=45.16 ps=67.74 $ 11x: 0.22 mA a side
-xmtn sn isum vss vss sky130_fd_pr__nfet_01v8 w=44 nf=4 l=1 ad=6.38 as=9.57 pd=45.16 ps=67.74
+xmtp sp isum vss vss sky130_fd_pr__nfet_01v8 w=70.4 nf=8 l=1 ad=10.21 as=12.76 pd=72.72 ps=90.9 $ 17.6x, 0.38 mA a side at tt
+xmtn sn isum vss vss sky130_fd_pr__nfet_01v8 w=70.4 nf=8 l=1 ad=10.21 as=12.76 pd=72.72 ps=90.9
 
 * tap pair
 xmq outp q tail_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: low gate-drain kick
@@ -27,5 +39,10 @@ xmqb outn qb tail_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * gate-drain charge of the tap pair and adds a little lead, so the tap step starts at the latch edge.
 xnq outn q outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the overlap of xmq
 xnqb outp qb outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+* About 25 um of metal on each tail node, from the pair halves to the tail and degeneration.
+cwire_sp sp vss 3f
+cwire_sn sn vss 3f
 
 .ends summer

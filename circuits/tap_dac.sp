@@ -2,7 +2,10 @@
 .subckt tap_dac out tap4 tap3 tap2 tap1 tap0 idac vss
 
 * bias diode
-xmd idac idac vss vss sky130_fd_pr__nfet_01v8 w=5.5 l=4 ad=1.6 as=1.6 pd=11.58 ps=11.58 $ 10 uA for 5.5 units: 1.8 uA a unit into the 0.8 k loads
+xmd1 idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA for 4 units: 2.5 uA a unit into the 0.5 k loads
+xmd2 idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd3 idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd4 idac idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit switches
 xs4 out tap4 b4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,5 +54,13 @@ xu1_2 b1 idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 
 * bit 0 cells
 xu0_1 b0 idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire loads
+* 35 unit cells in a common-centroid array, each bit node running over its share of it.
+cwire_b4 b4 vss 3f
+cwire_b3 b3 vss 2.5f
+cwire_b2 b2 vss 2f
+cwire_b1 b1 vss 1.5f
+cwire_b0 b0 vss 1f
 
 .ends tap_dac
