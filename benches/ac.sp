@@ -46,7 +46,7 @@ let margins[5] = margin_post_n
 let margin = vecmin(margins) / 1m
 echo "sat_margin_mv = $&margin"
 
-ac dec 40 10k 20g
+ac dec 40 10k 100g
 let zt = vdb(xrx.xdfe.outp, xrx.xdfe.outn)
 let ztia = vdb(xrx.vtia)
 let zpa = vdb(xrx.pa_p, xrx.pa_n)

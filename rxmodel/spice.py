@@ -8,6 +8,10 @@ import numpy as np
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
+# ngspice settings of every run, the same as the sign-off gives its own decks
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -18,6 +22,7 @@ def run(deck, folder, timeout=1800):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "run.sp"
     path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                               text=True, timeout=timeout)
