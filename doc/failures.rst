@@ -195,3 +195,54 @@ Driving the summer through the real post-amplifier instead of two resistors chan
 mismatch draws, and the summer-plus-slicer sigma over the sign-off's 30 seeds moved from 3.12 mV to
 4.16 mV with no change to either block. With 30 samples a sigma estimate carries about 13% of its own
 spread, so the figure is read as about 3.5 to 4 mV: under the 5 mV limit, at or over the 3.5 mV target.
+
+Summer loads at 0.4 kohm
+------------------------
+Halving the summer loads to 0.4 kohm at twice the current took the slicer kick from 32% to 21% at tt,
+but the summer stage was still less than 3 dB down at 20 GHz at ff_cold and ff_hot. The ac bench then
+swept only to 20 GHz, so its pole measure found nothing and the transimpedance and bandwidth rows had no
+value. The loads went to 0.5 kohm at 0.38 mA a side (pole 12 to 13 GHz at the fast corners, 23% kick at
+tt), and the ac sweep now runs to 100 GHz.
+
+Summer gain against compression
+-------------------------------
+A summer gain of 1.6 to 1.9, from a wider pair, compressed a 150 mV input by 6 to 9% at tt. The
+differential output cannot pass twice the load drop, and the slicer's common mode holds that drop to
+0.19 V at tt and 0.13 V at ff_cold. More degeneration with more gm gave about the same compression at
+the same gain. The gain was set to 1.5 (4.6% at tt). At 150 mV the cold corners reach 8.5% (ss_cold) and
+10.2% (ff_cold), against 7.1% and 8.4% before.
+
+Wide summer pair
+----------------
+A pair of 24 um2 a side brought the summer-plus-slicer sigma to 2.6 to 3.0 mV over 30 seeds at tt, but its
+drain capacitance raised the summer segment of the loop delay from 49 to 62 ps at ss_hot and its gate
+capacitance pulled the post-amplifier pole to 1.6 to 1.8 GHz at tt. The pair was kept at 16 um2 a side:
+3.17 mV, with the post-amplifier pole at 2.24 GHz at tt.
+
+Design runs without the sign-off's ngspice settings
+----------------------------------------------------
+The sign-off runs ngspice with ``set ngbehavior=hsa``, and the design runner and the prbs bench did not.
+The same ac deck at ff_hot gave a post-amplifier pole of 2.60 GHz without the mode and 2.67 GHz with it.
+Every project run now writes the sign-off's settings into its run folder.
+
+Tap DAC diode of another width
+------------------------------
+A w = 5.5 um diode mirrored into w = 1 um units left each unit short of its share, because of the
+narrow-width terms, and the tap LSB moved with the corner (0.88 mV at ss_cold). The diode is now four
+w = 1 um units, so the ratio is exact: 0.88 to 1.70 mV over the corners.
+
+Channel routing out of symmetry
+-------------------------------
+The first drawing of the DFE loop routed every net in metal2 channels by a left-edge packing, which put
+the slicer's dp and dn, and outs and outr, at different depths in their channels. The extracted loop had
+17.1 against 14.4 fF on dp and dn and 1.3 fF more clock coupling on outs than on outr, and its trip point
+sat 18.7 mV off at tt: the slicer moves about 9 mV for 1 fF on one pair drain. The slicer, latch and summer
+are now drawn as mirrored halves, each half routing the other half's nets under an alias, and the nets
+change sides in balanced metal4 crossovers. The extracted slicer's mirror nets then match to 0.1 fF.
+
+Extracted wiring on the slicer
+------------------------------
+The first extraction put 15 to 24 fF of wiring on dp, dn, outs and outr, against the 1 to 3 fF that the
+schematic carried, and the loop took 690 ps at tt and did not decide at ss_hot. Most of it is metal2
+channel tracks and the thick metal3 risers beside each other. The slicer was folded onto two rows, so
+that its risers span one row, and the risers keep 1.05 um apart.
