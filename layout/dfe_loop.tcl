@@ -502,6 +502,18 @@ proc mirrored_row {name kind axis ybot half {extra {}}} {
     return [centred_row $name $kind $axis $ybot [concat $half $other] $extra]
 }
 
+# risers of a mirrored block: {net k channels ...} for the left half at k riser pitches from the axis,
+# and their mirrors on the right; ::at(block,net) keeps each x for the links
+proc mirrored_risers {block axis list} {
+    foreach {net k channels} $list {
+        set x [expr {$axis - $::riser_pitch * $k}]
+        riser $net $x {*}$channels
+        riser [mirror $net] [expr {2 * $axis - $x}] {*}$channels
+        set ::at($block,$net) $x
+        set ::at($block,[mirror $net]) [expr {2 * $axis - $x}]
+    }
+}
+
 # ---------------------------------------------------------------------------------------------------
 # tap DAC
 # The 31 units and one spare sit in a 4 x 8 common-centroid array: every bit's units pair off about the
@@ -587,7 +599,7 @@ proc summer {axis y0} {
 
     # q and outp rise at the same offsets as in the latch and the slicer, so that the links to them
     # are equal for both halves
-    foreach {net k channels} {
+    mirrored_risers summer $axis {
         q 1 {sum0.down}
         sum_sn 2 {sum1.up sum2.up sum4.up}
         inn 4 {sum2.down}
@@ -595,11 +607,6 @@ proc summer {axis y0} {
         sum_sp~x 6 {sum1.up sum2.up sum4.down}
         outp 7 {sum0.up sum2.up sum3.down}
         inp~x 8 {sum2.down}
-    } {
-        riser $net [expr {$axis - $::riser_pitch * $k}] {*}$channels
-        riser [mirror $net] [expr {$axis + $::riser_pitch * $k}] {*}$channels
-        set ::summer_riser($net) [expr {$axis - $::riser_pitch * $k}]
-        set ::summer_riser([mirror $net]) [expr {$axis + $::riser_pitch * $k}]
     }
     riser isum $axis sum1.down sum1.up
     riser tail_tap $axis sum0.up
@@ -640,13 +647,13 @@ proc summer {axis y0} {
 
     # crossovers
     set y1 [expr {$::track_y(sum2.up,outp) + 0.8}]
-    link outp $y1 $::summer_riser(outp) $::summer_riser(outp~x)
-    link outn [expr {$y1 + 0.7}] $::summer_riser(outn) $::summer_riser(outn~x)
-    link sum_sn [expr {$y1 + 1.4}] $::summer_riser(sum_sn) $::summer_riser(sum_sn~x)
-    link sum_sp [expr {$y1 + 2.1}] $::summer_riser(sum_sp) $::summer_riser(sum_sp~x)
+    link outp $y1 $::at(summer,outp) $::at(summer,outp~x)
+    link outn [expr {$y1 + 0.7}] $::at(summer,outn) $::at(summer,outn~x)
+    link sum_sn [expr {$y1 + 1.4}] $::at(summer,sum_sn) $::at(summer,sum_sn~x)
+    link sum_sp [expr {$y1 + 2.1}] $::at(summer,sum_sp) $::at(summer,sum_sp~x)
     set y2 [expr {$::track_y(sum2.down,inn) - 0.6}]
-    link inn $y2 $::summer_riser(inn) $::summer_riser(inn~x)
-    link inp [expr {$y2 - 0.7}] $::summer_riser(inp) $::summer_riser(inp~x)
+    link inn $y2 $::at(summer,inn) $::at(summer,inn~x)
+    link inp [expr {$y2 - 0.7}] $::at(summer,inp) $::at(summer,inp~x)
     return $y
 }
 
@@ -664,21 +671,16 @@ proc slicer {axis y0} {
     # risers of the slicer's own nets, left half; the right half mirrors them. The column's supplies,
     # ck, sb, rb and the inputs rise in the cell's own plan. Metal3 is thick, so the risers keep 1.05 um
     # apart and a net never rises beside its complement's alias, which swings the other way.
-    foreach {net k channels} {
+    mirrored_risers slicer $axis {
         s_dp 1 {sl0.up sl1.up}
         s_outs 2 {sl0.up sl0.down sl1.up sl1.down}
         s_sn 3 {sl0.up sl0.down sl1.up sl1.down}
         s_dn~x 4 {sl0.up sl1.up}
         s_outr~x 5 {sl0.down sl1.down sl1.up}
         outn~x 8 {sl0.down}
-    } {
-        riser $net [expr {$axis - $::riser_pitch * $k}] {*}$channels
-        riser [mirror $net] [expr {$axis + $::riser_pitch * $k}] {*}$channels
-        set ::slicer_riser($net) [expr {$axis - $::riser_pitch * $k}]
-        set ::slicer_riser([mirror $net]) [expr {$axis + $::riser_pitch * $k}]
     }
-    set ::slicer_riser(outp) [expr {$axis - $::riser_pitch * 7}]
-    set ::slicer_riser(outn) [expr {$axis + $::riser_pitch * 7}]
+    set ::at(slicer,outp) [expr {$axis - $::riser_pitch * 7}]
+    set ::at(slicer,outn) [expr {$axis + $::riser_pitch * 7}]
 
     set p {nfet_01v8 4 0.3 outp}
     set n {nfet_01v8 4 0.3 outn~x}
@@ -707,11 +709,11 @@ proc slicer {axis y0} {
     # output's link as its mirror does.
     set y1 [expr {$::track_y(sl1.down,s_outs) + 0.7}]
     foreach {net shift} {s_dp 0 s_outs 0.7 s_outr 1.4 s_dn 2.1} {
-        link $net [expr {$y1 + $shift}] $::slicer_riser($net) $::slicer_riser(${net}~x)
+        link $net [expr {$y1 + $shift}] $::at(slicer,$net) $::at(slicer,${net}~x)
     }
     set y2 [expr {$::track_y(sl0.down,outp) + 0.7}]
-    link outp $y2 $::slicer_riser(outp) $::slicer_riser(outp~x)
-    link outn [expr {$y2 + 0.7}] $::slicer_riser(outn) $::slicer_riser(outn~x)
+    link outp $y2 $::at(slicer,outp) $::at(slicer,outp~x)
+    link outn [expr {$y2 + 0.7}] $::at(slicer,outn) $::at(slicer,outn~x)
     return $y
 }
 
@@ -722,21 +724,16 @@ proc slicer {axis y0} {
 proc latch {axis y0} {
     mirror_nets sb rb l_s l_r q qb l_kqn l_kqbn l_kqp l_kqbp qb~x q~x l_r~x l_s~x
 
-    foreach {net k channels} {
+    mirrored_risers latch $axis {
         q 1 {la0.up la1.up}
         qb~x 2 {la0.up la0.down la1.down}
         l_s 3 {la0.up la0.down la1.up}
         l_r~x 4 {la1.down}
-    } {
-        riser $net [expr {$axis - $::riser_pitch * $k}] {*}$channels
-        riser [mirror $net] [expr {$axis + $::riser_pitch * $k}] {*}$channels
-        set ::latch_riser($net) [expr {$axis - $::riser_pitch * $k}]
-        set ::latch_riser([mirror $net]) [expr {$axis + $::riser_pitch * $k}]
     }
-    riser qb~y [expr {$axis + $::riser_pitch * 5}] la0.down la1.down
-    riser dout [expr {$axis + $::riser_pitch * 8}] la0.up la1.up
-    set ::latch_riser(qb~y) [expr {$axis + $::riser_pitch * 5}]
-    set ::latch_riser(dout) [expr {$axis + $::riser_pitch * 8}]
+    set ::at(latch,qb~y) [expr {$axis + $::riser_pitch * 5}]
+    set ::at(latch,dout) [expr {$axis + $::riser_pitch * 8}]
+    riser qb~y $::at(latch,qb~y) la0.down la1.down
+    riser dout $::at(latch,dout) la0.up la1.up
 
     set y [mirrored_row la0 n $axis $y0 {
         {xsetinvn nfet_01v8 2 0.15 sb vss l_s}
@@ -757,11 +754,11 @@ proc latch {axis y0} {
 
     # crossovers
     set y1 [expr {$::track_y(la0.up,q) + 0.7}]
-    link q $y1 $::latch_riser(q) $::latch_riser(q~x)
-    link qb [expr {$y1 + 0.7}] $::latch_riser(qb) $::latch_riser(qb~x)
-    link l_s [expr {$y1 + 1.4}] $::latch_riser(l_s) $::latch_riser(l_s~x)
-    link l_r [expr {$y1 + 2.1}] $::latch_riser(l_r) $::latch_riser(l_r~x)
-    link qb [expr {$y1 + 2.8}] $::latch_riser(qb) $::latch_riser(qb~y)
+    link q $y1 $::at(latch,q) $::at(latch,q~x)
+    link qb [expr {$y1 + 0.7}] $::at(latch,qb) $::at(latch,qb~x)
+    link l_s [expr {$y1 + 1.4}] $::at(latch,l_s) $::at(latch,l_s~x)
+    link l_r [expr {$y1 + 2.1}] $::at(latch,l_r) $::at(latch,l_r~x)
+    link qb [expr {$y1 + 2.8}] $::at(latch,qb) $::at(latch,qb~y)
     return $y
 }
 
@@ -830,11 +827,11 @@ proc main {} {
 
     # links between blocks
     link tail_tap [expr {$y_top - 0.2}] 12.0 $left
-    link q [expr {$::track_y(sum0.down,q) + 0.7}] $::summer_riser(q) $::latch_riser(q)
-    link qb [expr {$::track_y(sum0.down,q) + 1.4}] $::summer_riser(qb) $::latch_riser(qb)
+    link q [expr {$::track_y(sum0.down,q) + 0.7}] $::at(summer,q) $::at(latch,q)
+    link qb [expr {$::track_y(sum0.down,q) + 1.4}] $::at(summer,qb) $::at(latch,qb)
     set y_in [expr {$::track_y(sl0.down,outp) - 0.7}]
-    link outp $y_in $::summer_riser(outp) $::slicer_riser(outp)
-    link outn [expr {$y_in - 0.7}] $::summer_riser(outn) $::slicer_riser(outn)
+    link outp $y_in $::at(summer,outp) $::at(slicer,outp)
+    link outn [expr {$y_in - 0.7}] $::at(summer,outn) $::at(slicer,outn)
     link vss [expr {$::track_y(sum1.tap,vss)}] [expr {$left + 9 * $pitch}] [expr {$right - 9 * $pitch}]
     draw_risers
 
