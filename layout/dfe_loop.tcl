@@ -582,9 +582,10 @@ proc dac {x0 y0} {
 
 # ---------------------------------------------------------------------------------------------------
 # summer
-# Mirrored like the slicer: the q side (main-pair drain outp, tail node sum_sn, input inn) on the left.
+# Mirrored like the slicer: the side of main-pair drain outp (tail node sum_sn, input inn) on the left.
 # The main pair and the tails are common-centroid finger sets (ABBA ABBA a half), the tail mirror's diode
 # is split across the axis, and the loads and the degeneration strips each have a dummy at both ends.
+# The tap pair sits apart, under the latch that drives it.
 
 proc summer {axis y0} {
     mirror_nets inn inp outp outn sum_sn sum_sp q qb inp~x inn~x outn~x outp~x sum_sp~x sum_sn~x
@@ -600,23 +601,16 @@ proc summer {axis y0} {
     # q and outp rise at the same offsets as in the latch and the slicer, so that the links to them
     # are equal for both halves
     mirrored_risers summer $axis {
-        q 1 {sum0.down}
         sum_sn 2 {sum1.up sum2.up sum4.up}
         inn 4 {sum2.down}
-        outn~x 5 {sum0.up sum2.up}
+        outn~x 5 {sum2.up}
         sum_sp~x 6 {sum1.up sum2.up sum4.down}
-        outp 7 {sum0.up sum2.up sum3.down}
+        outp 7 {sum2.up sum3.down}
         inp~x 8 {sum2.down}
     }
     riser isum $axis sum1.down sum1.up
-    riser tail_tap $axis sum0.up
 
-    set y [mirrored_row sum0 n $axis $y0 {
-        {xsum_dummy_q nfet_01v8 1 0.15 vss vss vss}
-        {xnq nfet_01v8 1 0.15 q outn~x outn~x}
-        {xmq nfet_01v8 1 0.15 q outp tail_tap}
-    }]
-
+    set y $y0
     set tails [list [list xsum_dummy_t nfet_01v8 $tail_w $tail_l vss vss vss]]
     foreach {name k stripes} {
         xmtn 1 {sum_sn vss} xmtp 1 {vss sum_sp~x} xmtp 2 {sum_sp~x vss} xmtn 2 {vss sum_sn}
@@ -718,6 +712,26 @@ proc slicer {axis y0} {
 }
 
 # ---------------------------------------------------------------------------------------------------
+# the summer's tap pair and its neutralising devices, between the latch and the slicer, so that q and qb
+# from the latch below stay short; outp and outn reach it on the slicer's input risers
+
+proc tap_pair {axis y0} {
+    mirrored_risers tap $axis {
+        outn~x 8 {tp0.up}
+    }
+    riser tail_tap $axis tp0.up
+    set y [mirrored_row tp0 n $axis $y0 {
+        {xtap_dummy nfet_01v8 1 0.15 vss vss vss}
+        {xnq nfet_01v8 1 0.15 q outn~x outn~x}
+        {xmq nfet_01v8 1 0.15 q outp tail_tap}
+    }]
+    set y1 [expr {$::track_y(tp0.up,outp) + 0.7}]
+    link outn $y1 $::at(slicer,outn) $::at(tap,outn~x)
+    link outp [expr {$y1 + 0.7}] $::at(slicer,outp) $::at(tap,outp~x)
+    return $y
+}
+
+# ---------------------------------------------------------------------------------------------------
 # SR latch, mirrored like the slicer: the set side on the left, the reset side on the right. The output
 # inverter hangs on qb alone and sits at the right-hand end.
 
@@ -725,13 +739,13 @@ proc latch {axis y0} {
     mirror_nets sb rb l_s l_r q qb l_kqn l_kqbn l_kqp l_kqbp qb~x q~x l_r~x l_s~x
 
     mirrored_risers latch $axis {
-        q 1 {la0.up la1.up}
+        q 1 {la0.up la1.up tp0.down}
         qb~x 2 {la0.up la0.down la1.down}
         l_s 3 {la0.up la0.down la1.up}
         l_r~x 4 {la1.down}
     }
     set ::at(latch,qb~y) [expr {$axis + $::riser_pitch * 5}]
-    set ::at(latch,dout) [expr {$axis + $::riser_pitch * 8}]
+    set ::at(latch,dout) [expr {$axis + $::riser_pitch * 11}]
     riser qb~y $::at(latch,qb~y) la0.down la1.down
     riser dout $::at(latch,dout) la0.up la1.up
 
@@ -793,7 +807,7 @@ proc main {} {
 
     # left column: the summer's supplies
     foreach side {-1 1} {
-        riser vss [expr {$left + $side * 9 * $pitch}] dac5.tap sum0.tap sum0.down sum0.up sum1.tap sum1.down \
+        riser vss [expr {$left + $side * 9 * $pitch}] dac5.tap sum1.tap sum1.down \
             sum1.up sum2.tap sum2.down sum2.up sum3.tap sum4.tap sum4.up sum4.down
         riser vdda [expr {$left + $side * 10 * $pitch}] sum3.up sum3.down
     }
@@ -806,8 +820,9 @@ proc main {} {
         set net [expr {$side < 0 ? "sb" : "rb"}]
         riser $net [expr {$right + $side * 6 * $pitch}] la0.down la1.down sl0.up sl1.up
         set net [expr {$side < 0 ? "outp" : "outn"}]
-        riser $net [expr {$right + $side * 7 * $pitch}] sl0.down
-        riser vss [expr {$right + $side * 9 * $pitch}] la0.tap la0.up sl0.tap sl0.up sl0.down ck0.tap ck0.up
+        riser $net [expr {$right + $side * 7 * $pitch}] tp0.up sl0.down
+        riser vss [expr {$right + $side * 9 * $pitch}] tp0.tap tp0.up tp0.down la0.tap la0.up sl0.tap sl0.up \
+            sl0.down ck0.tap ck0.up
         riser vddd [expr {$right + $side * 10 * $pitch}] la1.tap la1.up sl1.tap sl1.up ck1.tap ck1.up
     }
     riser tail_tap 12.0 dac6.up
@@ -821,14 +836,15 @@ proc main {} {
     set y_top $y
     set ::column_width 22.0
     summer $left $y
+    set ::at(slicer,outp) [expr {$right - 7 * $pitch}]
+    set ::at(slicer,outn) [expr {$right + 7 * $pitch}]
     set y [latch $right $y_top]
+    set y [tap_pair $right $y]
     set y [slicer $right $y]
     clock_buffer $right $y
 
     # links between blocks
-    link tail_tap [expr {$y_top - 0.2}] 12.0 $left
-    link q [expr {$::track_y(sum0.down,q) + 0.7}] $::at(summer,q) $::at(latch,q)
-    link qb [expr {$::track_y(sum0.down,q) + 1.4}] $::at(summer,qb) $::at(latch,qb)
+    link tail_tap $::track_y(dac6.up,tail_tap) 12.0 $right
     set y_in [expr {$::track_y(sl0.down,outp) - 0.7}]
     link outp $y_in $::at(summer,outp) $::at(slicer,outp)
     link outn [expr {$y_in - 0.7}] $::at(summer,outn) $::at(slicer,outn)
@@ -841,8 +857,8 @@ proc main {} {
                            dout la0.up vdda sum3.up vddd la1.up vss dac0.up} {
         pin_label $net $channel 1
     }
-    foreach {net channel} {ck sl0.down sb la0.down rb la0.down q la0.up qb la0.up outp sum0.up
-                           outn sum0.up tail_tap sum0.up} {
+    foreach {net channel} {ck sl0.down sb la0.down rb la0.down q la0.up qb la0.up outp tp0.up
+                           outn tp0.up tail_tap tp0.up} {
         pin_label $net $channel
     }
 }
