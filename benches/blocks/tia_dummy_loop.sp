@@ -10,7 +10,8 @@ vss vss 0 0
 xcore din dout dfb vdda vss tia fingers=1
 xcin din vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrlp dout vref vss sky130_fd_pr__res_high_po w=0.35 l=200
-xclp vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xclpt vdda vref sky130_fd_pr__cap_mim_m3_1 w=44.1 l=44.1
+xclpb vref vss sky130_fd_pr__cap_mim_m3_1 w=54.25 l=54.25
 
 * loop break at the feedback point
 vinj dfb din dc 0 ac 1
