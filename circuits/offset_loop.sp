@@ -12,8 +12,8 @@ xrdnn inn vss vss sky130_fd_pr__res_high_po w=0.35 l=800
 xcinn inn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * tail
-xnbias iloop iloop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA from the bias block
-xntail tail iloop vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1
+xnbias iloop iloop vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5 uA from the bias block
+xntail tail iloop vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1, wide for a low vdsat: the tail node falls to 0.24 V at ff with high poly resistance
 
 * input pair
 xninp dp inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 um2: under 1 mV sigma
