@@ -30,5 +30,5 @@ xcs vdda iin vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.3 l=0.6 ad=0.667 as=0.667
 * opens the loop there. One wide strip, not a strip a finger: the kit moves the
 * width of a 0.35 um strip with the transistor corner (3% of its value), a
 * 1.41 um strip by under 1%.
-xrf vtia fb vss sky130_fd_pr__res_high_po w=1.41 l={27.6*4/fingers} $ 6.7 kohm in the TIA, 4 times that in the dummy
+xrf vtia fb vss sky130_fd_pr__res_high_po w=1.41 l={27.2*4/fingers} $ 6.5 kohm in the TIA, 4 times that in the dummy
 .ends tia
