@@ -246,3 +246,54 @@ The first extraction put 15 to 24 fF of wiring on dp, dn, outs and outr, against
 schematic carried, and the loop took 690 ps at tt and did not decide at ss_hot. Most of it is metal2
 channel tracks and the thick metal3 risers beside each other. The slicer was folded onto two rows, so
 that its risers span one row, and the risers keep 1.05 um apart.
+
+TIA bandwidth over crossings
+----------------------------
+Over 60 crossings of process, poly, supply and temperature the chain bandwidth ran from 340 to 669 MHz,
+against 458 to 498 MHz at the five corners. The bandwidth goes as (1 + A)/(Rf Cin), and two effects added
+to the poly corner. The inverter's drain conductance at l = 0.15 um rose with its current, so the open-loop
+gain fell from 6.4 at ss, 1.71 V, -40 C to 4.9 at ff, 1.89 V, 85 C. The 0.35 um feedback strips took the
+kit's poly width shift with the transistor corner, about 3% of their value each way. The inverter went to
+l = 0.25 and 0.6 um with loads at 1 and 1.5 um, which hold the gain between 5.5 and 6.1, and the feedback
+resistor became one 1.41 um strip. The crossings now span 359 to 528 MHz. What remains is the poly corner
+itself (a factor of 1.34) and the resistor's temperature coefficient (1.06).
+
+TIA load at the inverter's own lengths
+--------------------------------------
+Loads drawn at the inverter's lengths and narrower by the gain ratio were meant to make the gain a plain
+width ratio. The gain still ran from 7.3 to 5.8 over the extremes, because the inverter's drain
+conductance then took a larger share of the output conductance. Longer loads at 1 and 1.5 um were kept.
+
+MIM capacitor for the supply share at the TIA input
+---------------------------------------------------
+A 42 fF MIM capacitor from iin to vdda flattened the TIA's supply response, but it moves with the capacitor
+corner, and so together with the poly, and the bandwidth spread over crossings grew from 1.44 to 1.50. A
+PMOS gate in inversion does the same job and follows only the oxide thickness.
+
+Reference filter split alone
+----------------------------
+Splitting the dummy's filter capacitor between vdda and vss matched vtia's supply ratio at 1 MHz only.
+Above 100 MHz the TIA loop gain falls and the input node sits nearer vss than the trip point does, so vtia
+followed vdda at 0.56 at 300 MHz at tt against 0.39 at 1 MHz. The PMOS gate from iin to vdda brings the
+TIA's ratio to 0.37 to 0.42 from 1 to 300 MHz at the five corners.
+
+Supply ratio at the cold low-supply crossings
+---------------------------------------------
+The TIA's supply ratio spans 0.31 to 0.43 over crossings and frequency, while the reference split is a
+fixed 0.4. ss at -40 C wants more supply share at the input near 300 MHz and fs at 1.71 V and -40 C wants
+less, so 13 of 65 crossing runs exceed 0.1 V/V near 300 MHz, worst 0.31 at fs, high poly, 1.71 V, -40 C.
+The five corners are at 0.078 or less and no single size serves both ends.
+
+First postcursor over the tap DAC's range at ss_cold
+----------------------------------------------------
+With the narrower bandwidth spread the slow corners, which carry high poly, sat at 381 MHz. ss_cold also has
+the most gain and the smallest tap LSB (0.95 mV, because the DAC current is PTAT), and its first postcursor
+came to 34.7 mV against a 29.4 mV full scale: the model chose code 31. A 4.3 kohm resistor between pa_p and
+pa_n took a fifth off the post-amplifier gain without moving its common mode, and a 1.5% shorter feedback
+strip raised the slow corners to 387 MHz. The postcursor is now 26.2 mV and the code 28.
+
+Offset-loop OTA tail in triode
+------------------------------
+The 2/4 um tail sat 33 mV from triode at ff_hot and 70 mV inside it at ff with high poly at 85 C, where the
+post-amplifier outputs, and so the OTA's input common mode, are lowest. The tail and its mirror diode went
+to 16/4 um, for a vdsat of 0.13 V and at least 103 mV of margin over the crossings.
