@@ -340,7 +340,9 @@ proc row_width {devices} {
 # rows in a column are at least as wide as the column, so that its supply risers reach every tap
 set column_width 0
 set riser_pitch 1.05
-proc centred_row {name kind axis ybot devices {extra {}}} {
+# offsets from the right column's axis of the risers that cross all of its blocks
+set column_risers {0 6.3 7.35 8.4 9.45 10.5 11.55}
+proc centred_devices {axis devices {extra {}}} {
     set least $::column_width
     set width [row_width $devices]
     if {$width < $least} {
@@ -350,7 +352,28 @@ proc centred_row {name kind axis ybot devices {extra {}}} {
     }
     # devices beyond the centred part follow it on the right
     if {[llength $extra]} { set devices [concat $devices [list {gap 0.3}] $extra] }
-    return [row $name $kind [expr {$axis - $width / 2.0}] $ybot $devices]
+    return [list [expr {$axis - $width / 2.0}] $devices]
+}
+
+proc centred_row {name kind axis ybot devices {extra {}}} {
+    lassign [centred_devices $axis $devices $extra] x0 devices
+    return [row $name $kind $x0 $ybot $devices]
+}
+
+# the pins of a row before it is drawn: {net up|down x} for each stripe and gate
+proc row_pins {x0 devices} {
+    set pins {}
+    foreach p [lindex [arrange $devices $x0] 0] {
+        lassign $p inst shape x shared
+        set index 0
+        foreach pin [lindex $shape 5] {
+            incr index
+            if {$shared && $index == 2} { continue }
+            lassign $pin net dir dx
+            lappend pins [list $net $dir [expr {$x + $dx}]]
+        }
+    }
+    return $pins
 }
 
 proc row {name kind x0 ybot devices} {
@@ -464,6 +487,41 @@ proc draw_risers {} {
 # a point where a port leaves a channel: the track reaches x, where it is labelled later
 proc port_point {net x channel} { lappend ::risers($channel) [list $net $x] }
 
+# Every piece of a net (its track in each channel) must meet the others through risers and links;
+# LVS would find a stray piece too, but only as a mismatch of the whole net.
+array set joined {}
+proc find {node} {
+    while {$::joined($node) ne $node} { set node $::joined($node) }
+    return $node
+}
+proc join_nodes {a b} {
+    foreach node [list $a $b] { if {![info exists ::joined($node)]} { set ::joined($node) $node } }
+    set ::joined([find $a]) [find $b]
+}
+proc check_connected {} {
+    foreach key [array names ::track_y] {
+        lassign [split $key ,] channel net
+        join_nodes "[base $net]|$channel,$net" "[base $net]|$channel,$net"
+    }
+    foreach item $::risers(all) {
+        lassign $item net x channels
+        foreach channel $channels { join_nodes "[base $net]|riser,[format %.3f $x]" "[base $net]|$channel,$net" }
+    }
+    foreach item $::links {
+        lassign $item net y x1 x2
+        join_nodes "$net|riser,[format %.3f $x1]" "$net|riser,[format %.3f $x2]"
+    }
+    array set roots {}
+    foreach key [array names ::track_y] {
+        lassign [split $key ,] channel net
+        lappend roots([base $net]) [find "[base $net]|$channel,$net"]
+    }
+    foreach net [array names roots] {
+        set pieces [lsort -unique $roots($net)]
+        if {[llength $pieces] > 1} { error "$net is drawn in [llength $pieces] separate pieces: $pieces" }
+    }
+}
+
 # a label on a net's track in a channel, at its left end; ports are made ports
 proc pin_label {net channel {port 0}} {
     if {![info exists ::track_y($channel,$net)]} { error "no track of $net in $channel to label" }
@@ -487,7 +545,7 @@ proc mirror_nets {args} {
 }
 proc mirror {net} { return [expr {[info exists ::mirror_of($net)] ? $::mirror_of($net) : $net}] }
 
-proc mirrored_row {name kind axis ybot half {extra {}}} {
+proc mirrored_devices {half} {
     set other {}
     foreach d [lreverse $half] {
         if {[lindex $d 0] eq "gap"} { lappend other $d; continue }
@@ -499,7 +557,11 @@ proc mirrored_row {name kind axis ybot half {extra {}}} {
         lassign $d inst model w l gate left right
         lappend other [list ${inst}_mirror $model $w $l [mirror $gate] [mirror $right] [mirror $left]]
     }
-    return [centred_row $name $kind $axis $ybot [concat $half $other] $extra]
+    return [concat $half $other]
+}
+
+proc mirrored_row {name kind axis ybot half {extra {}}} {
+    return [centred_row $name $kind $axis $ybot [mirrored_devices $half] $extra]
 }
 
 # risers of a mirrored block: {net k channels ...} for the left half at k riser pitches from the axis,
@@ -507,6 +569,60 @@ proc mirrored_row {name kind axis ybot half {extra {}}} {
 proc mirrored_risers {block axis list} {
     foreach {net k channels} $list {
         set x [expr {$axis - $::riser_pitch * $k}]
+        riser $net $x {*}$channels
+        riser [mirror $net] [expr {2 * $axis - $x}] {*}$channels
+        set ::at($block,$net) $x
+        set ::at($block,[mirror $net]) [expr {2 * $axis - $x}]
+    }
+}
+
+# Risers placed by their pins. rows is the block's rows bottom-up, {name devices extra} each, centred
+# on the axis as centred_row places them; nets is {net channels ...} for left-half nets of a mirrored
+# block, in order of importance. Each
+# riser goes to the middle of its net's pins in those channels, or the nearest x clear of the risers
+# already placed across the same rows and of the column's own risers (taken to cross every row).
+proc placed_risers {block axis rows nets} {
+    set index 0
+    array set order {}
+    array set pins {}
+    foreach r $rows {
+        lassign $r name devices extra
+        set order($name.down) $index
+        set order($name.up) [expr {$index + 1}]
+        incr index 2
+        lassign [centred_devices $axis $devices $extra] x0 devices
+        foreach pin [row_pins $x0 $devices] {
+            lassign $pin net dir x
+            lappend pins($name.$dir,$net) $x
+        }
+    }
+    set taken {}
+    foreach x $::column_risers { lappend taken [list [expr {$axis + $x}] -1 1e9] [list [expr {$axis - $x}] -1 1e9] }
+    foreach {net channels} $nets {
+        set xs {}
+        set span {}
+        foreach channel $channels {
+            if {[info exists pins($channel,$net)]} { lappend xs {*}$pins($channel,$net) }
+            lappend span $order($channel)
+        }
+        set lo [tcl::mathfunc::min {*}$span]
+        set hi [tcl::mathfunc::max {*}$span]
+        set xs [lsort -real $xs]
+        set target [lindex $xs [expr {[llength $xs] / 2}]]
+        set x ""
+        for {set k 0} {$k < 80} {incr k} {
+            set step [expr {($k + 1) / 2 * ($k % 2 ? 1 : -1)}]
+            set candidate [expr {$target + 0.35 * $step}]
+            if {$candidate > $axis - 0.45} { continue }
+            set clear 1
+            foreach t $taken {
+                lassign $t tx tlo thi
+                if {abs($candidate - $tx) < 0.9 && $lo <= $thi && $hi >= $tlo} { set clear 0; break }
+            }
+            if {$clear} { set x $candidate; break }
+        }
+        if {$x eq ""} { error "no room for the riser of $net in $block" }
+        lappend taken [list $x $lo $hi] [list [expr {2 * $axis - $x}] $lo $hi]
         riser $net $x {*}$channels
         riser [mirror $net] [expr {2 * $axis - $x}] {*}$channels
         set ::at($block,$net) $x
@@ -642,12 +758,12 @@ proc summer {axis y0} {
     # crossovers
     set y1 [expr {$::track_y(sum2.up,outp) + 0.8}]
     link outp $y1 $::at(summer,outp) $::at(summer,outp~x)
-    link outn [expr {$y1 + 0.7}] $::at(summer,outn) $::at(summer,outn~x)
-    link sum_sn [expr {$y1 + 1.4}] $::at(summer,sum_sn) $::at(summer,sum_sn~x)
-    link sum_sp [expr {$y1 + 2.1}] $::at(summer,sum_sp) $::at(summer,sum_sp~x)
+    link outn [expr {$y1 + 1.4}] $::at(summer,outn) $::at(summer,outn~x)
+    link sum_sn [expr {$y1 + 2.8}] $::at(summer,sum_sn) $::at(summer,sum_sn~x)
+    link sum_sp [expr {$y1 + 4.2}] $::at(summer,sum_sp) $::at(summer,sum_sp~x)
     set y2 [expr {$::track_y(sum2.down,inn) - 0.6}]
     link inn $y2 $::at(summer,inn) $::at(summer,inn~x)
-    link inp [expr {$y2 - 0.7}] $::at(summer,inp) $::at(summer,inp~x)
+    link inp [expr {$y2 - 1.4}] $::at(summer,inp) $::at(summer,inp~x)
     return $y
 }
 
@@ -662,33 +778,21 @@ proc slicer {axis y0} {
     mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb sb rb outp outn \
         s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x
 
-    # risers of the slicer's own nets, left half; the right half mirrors them. The column's supplies,
-    # ck, sb, rb and the inputs rise in the cell's own plan. Metal3 is thick, so the risers keep 1.05 um
-    # apart and a net never rises beside its complement's alias, which swings the other way.
-    mirrored_risers slicer $axis {
-        s_dp 1 {sl0.up sl1.up}
-        s_outs 2 {sl0.up sl0.down sl1.up sl1.down}
-        s_sn 3 {sl0.up sl0.down sl1.up sl1.down}
-        s_dn~x 4 {sl0.up sl1.up}
-        s_outr~x 5 {sl0.down sl1.down sl1.up}
-        outn~x 8 {sl0.down}
-    }
-    set ::at(slicer,outp) [expr {$axis - $::riser_pitch * 7}]
-    set ::at(slicer,outn) [expr {$axis + $::riser_pitch * 7}]
-
     set p {nfet_01v8 4 0.3 outp}
     set n {nfet_01v8 4 0.3 outn~x}
-    set y [mirrored_row sl0 n $axis $y0 [list \
+    set row0 [mirrored_devices [list \
         {xsckn nfet_01v8 6 0.15 ck vss s_xsb} \
         {xsinv2n nfet_01v8 6 0.15 s_sn s_xsb sb} \
-        {xsinv1n nfet_01v8 2 0.15 s_outs vss s_sn} \
-        {xnlatchs nfet_01v8 4 0.15 s_outr~x s_outs s_dp} \
         {xsl_dummy nfet_01v8 4 0.3 vss vss vss} \
         [list xinputp_1 {*}$p s_dp s_tail] [list xinputn_1 {*}$n s_tail s_dn~x] \
         [list xinputn_2 {*}$n s_dn~x s_tail] [list xinputp_2 {*}$p s_tail s_dp] \
-        {xtail nfet_01v8 2 0.15 ck s_tail vss}]]
-    set y [mirrored_row sl1 p $axis $y {
-        {xsckp pfet_01v8 2.5 0.15 ck vddd sb}
+        {xnlatchs nfet_01v8 4 0.15 s_outr~x s_dp s_outs} \
+        {xsinv1n nfet_01v8 2 0.15 s_outs vss s_sn} \
+        {xneutp nfet_01v8 6 0.15 s_dn~x outp outp} \
+        {xtail nfet_01v8 3 0.15 ck s_tail vss}]]
+    set resistor {{xcancelres res res_high_po_5p73 1.4 ck s_cancel}}
+    set row1 [mirrored_devices {
+        {xsckp pfet_01v8 3 0.15 ck vddd sb}
         {xsinv2p pfet_01v8 1 0.15 s_sn sb vddd}
         {xsinv1p pfet_01v8 3 0.15 s_outs vddd s_sn}
         {xplatchs pfet_01v8 2 0.15 s_outr~x s_outs vddd}
@@ -698,36 +802,58 @@ proc slicer {axis y0} {
         {xeqo pfet_01v8 0.5 0.15 ck s_outs s_outr~x}
     }]
 
+    # risers of the slicer's own nets, by their pins; the column's supplies, ck, sb, rb and the inputs
+    # rise in the cell's own plan
+    placed_risers slicer $axis [list [list sl0 $row0] [list slr $resistor] [list sl1 $row1]] {
+        s_outs {sl0.up sl0.down sl1.up sl1.down}
+        s_sn {sl0.up sl0.down sl1.up sl1.down}
+        s_dp {sl0.up sl1.up}
+        s_outr~x {sl0.down sl1.down sl1.up}
+        s_dn~x {sl0.up sl0.down sl1.up}
+        outn~x {sl0.down}
+    }
+    set ::at(slicer,outp) [expr {$axis - 7.35}]
+    set ::at(slicer,outn) [expr {$axis + 7.35}]
+
+    set y [centred_row sl0 n $axis $y0 $row0]
+    set y [centred_row slr r $axis $y $resistor]
+    set y [centred_row sl1 p $axis $y $row1]
+
     # crossovers: each net meets its alias from the other half
     # The four links stack dp, outs, outr, dn, so that each drain link sits as far from the opposite
-    # output's link as its mirror does.
+    # output's link as its mirror does. Links keep 1.4 um apart, because metal4 is thick and two
+    # complementary nets side by side double their coupling.
     set y1 [expr {$::track_y(sl1.down,s_outs) + 0.7}]
-    foreach {net shift} {s_dp 0 s_outs 0.7 s_outr 1.4 s_dn 2.1} {
+    foreach {net shift} {s_dp 0 s_outs 1.4 s_outr 2.8 s_dn 4.2} {
         link $net [expr {$y1 + $shift}] $::at(slicer,$net) $::at(slicer,${net}~x)
     }
     set y2 [expr {$::track_y(sl0.down,outp) + 0.7}]
     link outp $y2 $::at(slicer,outp) $::at(slicer,outp~x)
-    link outn [expr {$y2 + 0.7}] $::at(slicer,outn) $::at(slicer,outn~x)
+    link outn [expr {$y2 + 1.4}] $::at(slicer,outn) $::at(slicer,outn~x)
     return $y
 }
 
 # ---------------------------------------------------------------------------------------------------
 # the summer's tap pair and its neutralising devices, between the latch and the slicer, so that q and qb
-# from the latch below stay short; outp and outn reach it on the slicer's input risers
+# from the latch below stay short; outp and outn reach it on the slicer's input risers. The slicer's
+# kickback cancellation devices hang on outp and outn too, and share the row.
 
 proc tap_pair {axis y0} {
     mirrored_risers tap $axis {
         outn~x 8 {tp0.up}
     }
     riser tail_tap $axis tp0.up
-    set y [mirrored_row tp0 n $axis $y0 {
-        {xtap_dummy nfet_01v8 1 0.15 vss vss vss}
-        {xnq nfet_01v8 1 0.15 q outn~x outn~x}
-        {xmq nfet_01v8 1 0.15 q outp tail_tap}
-    }]
+    foreach side {-1 1} { riser s_cancel [expr {$axis + $side * $::riser_pitch * 11}] tp0.up slr.down }
+    set cancel {nfet_01v8 4 0.3 outp s_cancel s_cancel}
+    set y [mirrored_row tp0 n $axis $y0 [list \
+        {xtap_dummy nfet_01v8 1 0.15 vss vss vss} \
+        [list xcancelp_1 {*}$cancel] [list xcancelp_2 {*}$cancel] [list xcancelp_3 {*}$cancel] \
+        [list xcancelp_4 {*}$cancel] [list xcancelp_5 {*}$cancel] \
+        {xnq nfet_01v8 1 0.15 q outn~x outn~x} \
+        {xmq nfet_01v8 1 0.15 q outp tail_tap}]]
     set y1 [expr {$::track_y(tp0.up,outp) + 0.7}]
     link outn $y1 $::at(slicer,outn) $::at(tap,outn~x)
-    link outp [expr {$y1 + 0.7}] $::at(slicer,outp) $::at(tap,outp~x)
+    link outp [expr {$y1 + 1.4}] $::at(slicer,outp) $::at(tap,outp~x)
     return $y
 }
 
@@ -750,17 +876,17 @@ proc latch {axis y0} {
     riser dout $::at(latch,dout) la0.up la1.up
 
     set y [mirrored_row la0 n $axis $y0 {
-        {xsetinvn nfet_01v8 2 0.15 sb vss l_s}
-        {xkeepqn2 nfet_01v8 3 0.15 sb vss l_kqn}
-        {xkeepqn1 nfet_01v8 3 0.15 qb~x l_kqn q}
+        {xsetinvn nfet_01v8 3 0.15 sb vss l_s}
+        {xkeepqn2 nfet_01v8 2 0.15 sb vss l_kqn}
+        {xkeepqn1 nfet_01v8 2 0.15 qb~x l_kqn q}
         {xsetdown nfet_01v8 5 0.15 l_s qb~x vss}
     } {
         {xoutn nfet_01v8 0.5 0.15 qb~y vss dout}
     }]
     set y [mirrored_row la1 p $axis $y {
-        {xsetinvp pfet_01v8 4 0.15 sb vddd l_s}
-        {xkeepqp2 pfet_01v8 4 0.15 l_r~x vddd l_kqp}
-        {xkeepqp1 pfet_01v8 4 0.15 qb~x l_kqp q}
+        {xsetinvp pfet_01v8 6 0.15 sb vddd l_s}
+        {xkeepqp2 pfet_01v8 2 0.15 l_r~x vddd l_kqp}
+        {xkeepqp1 pfet_01v8 2 0.15 qb~x l_kqp q}
         {xsetup pfet_01v8 6 0.15 sb q vddd}
     } {
         {xoutp pfet_01v8 1 0.15 qb~y vddd dout}
@@ -769,10 +895,10 @@ proc latch {axis y0} {
     # crossovers
     set y1 [expr {$::track_y(la0.up,q) + 0.7}]
     link q $y1 $::at(latch,q) $::at(latch,q~x)
-    link qb [expr {$y1 + 0.7}] $::at(latch,qb) $::at(latch,qb~x)
-    link l_s [expr {$y1 + 1.4}] $::at(latch,l_s) $::at(latch,l_s~x)
-    link l_r [expr {$y1 + 2.1}] $::at(latch,l_r) $::at(latch,l_r~x)
-    link qb [expr {$y1 + 2.8}] $::at(latch,qb) $::at(latch,qb~y)
+    link qb [expr {$y1 + 1.4}] $::at(latch,qb) $::at(latch,qb~x)
+    link l_s [expr {$y1 + 2.8}] $::at(latch,l_s) $::at(latch,l_s~x)
+    link l_r [expr {$y1 + 4.2}] $::at(latch,l_r) $::at(latch,l_r~x)
+    link qb [expr {$y1 + 5.6}] $::at(latch,qb) $::at(latch,qb~y)
     return $y
 }
 
@@ -780,17 +906,18 @@ proc latch {axis y0} {
 # clock buffer; the second inverter's PMOS is four fingers
 
 proc clock_buffer {axis y0} {
-    set y [centred_row ck0 n $axis $y0 {
-        {xfirstn nfet_01v8 4 0.15 clk vss ckb}
-        {xsecondn nfet_01v8 6 0.15 ckb ck vss}
+    set y [mirrored_row ck0 n $axis $y0 {
+        {xfirstn_1 nfet_01v8 4 0.15 clk vss ckb}
+        {xfirstn_2 nfet_01v8 4 0.15 clk ckb vss}
+        {xsecondn_1 nfet_01v8 4 0.15 ckb vss ck}
+        {xsecondn_2 nfet_01v8 4 0.15 ckb ck vss}
     }]
-    set y [centred_row ck1 p $axis $y {
-        {xfirstp pfet_01v8 3 0.15 clk vddd ckb}
-        {xsecondp_1 pfet_01v8 4 0.15 ckb ck vddd}
-        {xsecondp_2 pfet_01v8 4 0.15 ckb vddd ck}
-        {xsecondp_3 pfet_01v8 4 0.15 ckb ck vddd}
-        {xsecondp_4 pfet_01v8 4 0.15 ckb vddd ck}
-    }]
+    set second {pfet_01v8 4 0.15 ckb}
+    set y [mirrored_row ck1 p $axis $y [list \
+        {xfirstp pfet_01v8 4 0.15 clk vddd ckb} \
+        [list xsecondp_1 {*}$second vddd ck] [list xsecondp_2 {*}$second ck vddd] \
+        [list xsecondp_3 {*}$second vddd ck] [list xsecondp_4 {*}$second ck vddd] \
+        [list xsecondp_5 {*}$second vddd ck] [list xsecondp_6 {*}$second ck vddd]]]
     return $y
 }
 
@@ -813,16 +940,16 @@ proc main {} {
     }
 
     # right column: ck on the axis, then the nets that pass between its blocks, and its supplies
-    riser ck $right sl0.down sl1.down ck0.up ck1.up
+    riser ck $right sl0.down slr.up sl1.down ck0.up ck1.up
     riser clk [expr {$right - 1.4}] ck0.down ck1.down
     riser ckb [expr {$right + 1.4}] ck0.up ck0.down ck1.up ck1.down
     foreach side {-1 1} {
         set net [expr {$side < 0 ? "sb" : "rb"}]
         riser $net [expr {$right + $side * 6 * $pitch}] la0.down la1.down sl0.up sl1.up
         set net [expr {$side < 0 ? "outp" : "outn"}]
-        riser $net [expr {$right + $side * 7 * $pitch}] tp0.up sl0.down
+        riser $net [expr {$right + $side * 7 * $pitch}] tp0.up tp0.down sl0.down sl0.up
         riser vss [expr {$right + $side * 9 * $pitch}] tp0.tap tp0.up tp0.down la0.tap la0.up sl0.tap sl0.up \
-            sl0.down ck0.tap ck0.up
+            sl0.down slr.tap ck0.tap ck0.up
         riser vddd [expr {$right + $side * 10 * $pitch}] la1.tap la1.up sl1.tap sl1.up ck1.tap ck1.up
     }
     riser tail_tap 12.0 dac6.up
@@ -847,9 +974,10 @@ proc main {} {
     link tail_tap $::track_y(dac6.up,tail_tap) 12.0 $right
     set y_in [expr {$::track_y(sl0.down,outp) - 0.7}]
     link outp $y_in $::at(summer,outp) $::at(slicer,outp)
-    link outn [expr {$y_in - 0.7}] $::at(summer,outn) $::at(slicer,outn)
+    link outn [expr {$y_in - 2.8}] $::at(summer,outn) $::at(slicer,outn)
     link vss [expr {$::track_y(sum1.tap,vss)}] [expr {$left + 9 * $pitch}] [expr {$right - 9 * $pitch}]
     draw_risers
+    check_connected
 
     # ports and probed nets
     foreach {net channel} {inp sum2.down inn sum2.down clk ck0.down tap4 dac6.down tap3 dac6.down
