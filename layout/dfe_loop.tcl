@@ -434,7 +434,29 @@ proc row {name kind x0 ybot devices} {
 
 # a metal4 link at y between two risers of a net, for nets that cross from one column of rows to another
 set links {}
-proc link {net y x1 x2} { lappend ::links [list [base $net] $y $x1 $x2] }
+# A link lands at the nearest y from the one asked that keeps 0.7 um from every other link it runs
+# beside, and 1.4 um from its complement's links.
+proc link {net y x1 x2} {
+    set net [base $net]
+    set lo [expr {min($x1, $x2) - 0.65}]
+    set hi [expr {max($x1, $x2) + 0.65}]
+    for {set k 0} {$k < 40} {incr k} {
+        set candidate [expr {$y + 0.35 * (($k + 1) / 2) * ($k % 2 ? 1 : -1)}]
+        set clear 1
+        foreach other $::links {
+            lassign $other onet oy ox1 ox2
+            if {min($ox1, $ox2) > $hi || max($ox1, $ox2) < $lo} { continue }
+            set gap [expr {$onet eq [mirror $net] ? 1.4 : 0.7}]
+            if {$onet eq $net && abs($oy - $candidate) < 0.001} { continue }
+            if {abs($oy - $candidate) < $gap} { set clear 0; break }
+        }
+        if {$clear} {
+            lappend ::links [list $net $candidate $x1 $x2]
+            return $candidate
+        }
+    }
+    error "no room for a link of $net near y = $y"
+}
 
 # metal3 risers, drawn once every channel has its tracks; links land on them
 proc draw_risers {} {
@@ -443,7 +465,9 @@ proc draw_risers {} {
         lassign $item net y x1 x2
         foreach other $drawn {
             lassign $other onet oy ox1 ox2
-            if {[base $onet] ne [base $net] && abs($oy - $y) < 0.65 && $x1 < $ox2 + 0.65 && $x2 > $ox1 - 0.65} {
+            # links of one net merge where they lie on one line; otherwise any two keep apart
+            if {($onet ne $net || abs($oy - $y) > 0.001) && abs($oy - $y) < 0.65 \
+                    && min($x1, $x2) < max($ox1, $ox2) + 0.65 && max($x1, $x2) > min($ox1, $ox2) - 0.65} {
                 error "links of $net and $onet at y = $y and $oy collide"
             }
         }
