@@ -5,11 +5,23 @@
 * The summer outputs sit about 0.2 V below vddd. A strong tail let dp and dn collapse before
 * the input pair had any gain, and the regenerative pair's mismatch then set the offset, so
 * the tail is kept small at some cost in speed.
-xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 um gave twice the offset
+xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um gave twice the offset, 4 um was 30 ps slower at ss_hot
 
 * input pair
 xinputp dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4.8 um2, twice the length for the offset
 xinputn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror of xinputp
+
+* kickback cancellation
+* As the tail falls, the input pair's channels form and take gate charge from the summer
+* outputs in proportion to the input, which took a third of the slicer input for about 40 ps.
+* The cancel devices hold the same charge while ck is low and hand it back as their channels
+* vanish. The resistor delays their release to the tail's fall, and they take the charge again
+* as ck falls, so the summer outputs see about the same gate area in both phases.
+xcancelp cancel inp cancel vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ sized with the kick bench at the five corners
+xcanceln cancel inn cancel vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mirror of xcancelp
+xcancelres ck cancel vss sky130_fd_pr__res_high_po w=5.73 l=1.4 $ about 150 ohm
+xneutp inp dn inp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate on dn, channel on inp, so it stays off: overlap only, against the pair's gate-drain charge
+xneutn inn dp inn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xneutp
 
 * regenerative pair
 xnlatchs outs outr dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the input pair
@@ -36,12 +48,24 @@ xrinv1n rn outr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * output gates, sb = nand(ck, sn)
 * sb and rb are pulled high as soon as ck falls rather than when outs and outr recover, so
 * the coupling of their rising edges into the latch is over well before the next sample.
-xsckp sb ck vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ restores sb as ck falls, slowly enough for the latch keepers to follow
+xsckp sb ck vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sb within 10 mV of the rail by the next edge at ss_hot
 xsinv2p sb sn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds sb high during evaluation
 xsinv2n sb sn xsb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sn arrives last, so it sits next to sb
 xsckn xsb ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack as strong as one 3 um NMOS
-xrckp rb ck vddd vddd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ mirror of xsckp
+xrckp rb ck vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xsckp
 xrinv2p rb rn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xsinv2p
 xrinv2n rb rn xrb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsinv2n
 xrckn xrb ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsckn
+
+* estimated wire loads, compact layout: 1 fF inside a gate, 2 fF between neighbours, 3 fF across the cell
+cwire_tail tail vss 2f
+cwire_dp dp vss 2f
+cwire_dn dn vss 2f
+cwire_outs outs vss 3f
+cwire_outr outr vss 3f
+cwire_sn sn vss 2f
+cwire_rn rn vss 2f
+cwire_xsb xsb vss 1f
+cwire_xrb xrb vss 1f
+cwire_cancel cancel vss 3f
 .ends slicer
