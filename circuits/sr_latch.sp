@@ -2,10 +2,10 @@
 .subckt sr_latch sb rb q qb dout vddd vss
 
 * input inverters
-xsetinvp s sb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives xsetdown and a keeper, so s follows sb closely
-xsetinvn s sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ see xsetinvp
-xresetinvp r rb vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of xsetinvp
-xresetinvn r rb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xsetinvn
+xsetinvp s sb vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 ps off the loop at ss_hot against 4 um; 8 um held sb 80 mV off its rail at the next edge
+xsetinvn s sb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ see xsetinvp
+xresetinvp r rb vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsetinvp
+xresetinvn r rb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xsetinvn
 
 * output drivers
 xsetup q sb vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 20 fF on q, straight from sb
@@ -15,17 +15,26 @@ xresetdown q r vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 
 * gated keepers
 * Each keeper branch is cut by the input that drives its node the other way, so the keepers
-* never fight a new decision and can be made strong enough to hold q and qb while sb and rb recover.
-xkeepqp1 q qb kqp vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds q high
-xkeepqp2 kqp r vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cut while r resets q
-xkeepqn1 q qb kqn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds q low
-xkeepqn2 kqn sb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cut while sb sets q
-xkeepqbp1 qb q kqbp vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of xkeepqp1
-xkeepqbp2 kqbp s vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of xkeepqp2
-xkeepqbn1 qb q kqbn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xkeepqn1
-xkeepqbn2 kqbn rb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xkeepqn2
+* never fight a new decision. 1 um keepers were 20 ps faster at ss_hot but let q overshoot its
+* rail by 80 mV as sb recovers.
+xkeepqp1 q qb kqp vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds q high
+xkeepqp2 kqp r vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cut while r resets q
+xkeepqn1 q qb kqn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds q low
+xkeepqn2 kqn sb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cut while sb sets q
+xkeepqbp1 qb q kqbp vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xkeepqp1
+xkeepqbp2 kqbp s vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xkeepqp2
+xkeepqbn1 qb q kqbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xkeepqn1
+xkeepqbn2 kqbn rb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xkeepqn2
 
 * output inverter
 xoutp dout qb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 fF load, kept small to spare qb
 xoutn dout qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS width
+
+* estimated wire loads, compact layout: 1 fF inside a keeper stack, 2 fF between neighbours
+cwire_s s vss 2f
+cwire_r r vss 2f
+cwire_kqp kqp vss 1f
+cwire_kqn kqn vss 1f
+cwire_kqbp kqbp vss 1f
+cwire_kqbn kqbn vss 1f
 .ends sr_latch
