@@ -2,10 +2,16 @@
 .subckt clock_buffer clk ck vddd vss
 
 * first stage
-xfirstp ckb clk vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 8 fF at the clk pin
-xfirstn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ skewed for a fast falling ckb, the sampling edge
+xfirstp ckb clk vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 35 fF at the clk pin, which the 50 ohm source drives in 3 ps
+xfirstn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.15 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ skewed for a fast falling ckb, the sampling edge
 
 * second stage
-xsecondp ck ckb vddd vddd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 60 fF of slicer gates and wire, skewed for the rising ck
-xsecondn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ falling ck only starts the precharge
+* ck carries the slicer's kickback cancellation too, about 90 fF more than the slicer gates.
+* The sampling edge must leave the summer's tap step done before ck falls at ss_hot, because
+* the precharge kick at that edge holds the step back by 100 ps or more.
+xsecondp ck ckb vddd vddd sky130_fd_pr__pfet_01v8 w=48 nf=4 l=0.15 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ skewed for the rising ck
+xsecondn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.15 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ falling ck only starts the precharge
+
+* estimated wire load, compact layout: ckb runs along both stages
+cwire_ckb ckb vss 2f
 .ends clock_buffer
