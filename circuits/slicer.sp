@@ -17,8 +17,8 @@ xinputn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32
 * The cancel devices hold the same charge while ck is low and hand it back as their channels
 * vanish. The resistor delays their release to the tail's fall, and they take the charge again
 * as ck falls, so the summer outputs see about the same gate area in both phases.
-xcancelp cancel inp cancel vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ sized with the kick bench at the five corners
-xcanceln cancel inn cancel vss sky130_fd_pr__nfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ mirror of xcancelp
+xcancelp cancel inp cancel vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sized with the kick bench at the five corners
+xcanceln cancel inn cancel vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror of xcancelp
 xcancelres ck cancel vss sky130_fd_pr__res_high_po w=5.73 l=1.4 $ about 150 ohm
 xneutp inp dn inp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate on dn, channel on inp, so it stays off: overlap only, against the pair's gate-drain charge
 xneutn inn dp inn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xneutp
