@@ -3,7 +3,7 @@
 .include ../../circuits/slicer.sp
 .include ../../circuits/sr_latch.sp
 
-.param cmtag=130
+.param cmtag=160
 .param cm={cmtag/100}
 .param vin=0.01
 
@@ -19,8 +19,8 @@ rclk clksrc clk 50
 * summer stand-in, pattern ++-- for a toggle rate of one half
 vinp pinp 0 pulse({cm+vin/2} {cm-vin/2} 1.6n 50p 50p 1.55n 3.2n)
 vinn pinn 0 pulse({cm-vin/2} {cm+vin/2} 1.6n 50p 50p 1.55n 3.2n)
-rinp pinp inp 1.4k
-rinn pinn inn 1.4k
+rinp pinp inp 800
+rinn pinn inn 800
 
 xbuf clk ck vddbuf 0 clock_buffer
 xslc inp inn ck sb rb vddslc 0 slicer
@@ -37,7 +37,7 @@ cdout dout 0 20f
 
 .control
 set num_threads=1
-save vddslc clk ck inp inn pinp pinn sb rb q qb dout vbuf#branch vslc#branch vlat#branch
+save vddslc clk ck inp inn pinp pinn sb rb q qb dout xslc.dp xslc.dn xslc.outs xslc.outr vbuf#branch vslc#branch vlat#branch
 
 op
 let op_ck_v = v(ck)
@@ -47,7 +47,7 @@ echo "op_ck_v = $&op_ck_v"
 echo "op_sb_v = $&op_sb_v"
 echo "op_rb_v = $&op_rb_v"
 
-foreach tag 130 110 145
+foreach tag 160 145 175
   alterparam cmtag = $tag
   reset
   tran 1p 4.9n
@@ -85,12 +85,21 @@ foreach tag 130 110 145
   meas tran kickmax max kick from=2n to=3.6n
   meas tran kickmin min kick from=2n to=3.6n
 
+* precharge left at the 4.4 ns edge, after the set decision
+  let tstart = -1
+  meas tran tstart when v(ck)=0.2 rise=1 td=4.3n
+  meas tran dpstart find v(xslc.dp) at=$&tstart
+  meas tran dnstart find v(xslc.dn) at=$&tstart
+  meas tran outsstart find v(xslc.outs) at=$&tstart
+  meas tran outrstart find v(xslc.outr) at=$&tstart
+  meas tran sbstart find v(sb) at=$&tstart
+
 * average currents over four unit intervals
   meas tran ibuf avg vbuf#branch from=1.6n to=4.8n
   meas tran islc avg vslc#branch from=1.6n to=4.8n
   meas tran ilat avg vlat#branch from=1.6n to=4.8n
 
-  let ok1 = (tclk1 gt 0) and (tck1 gt 0) and (tsb1 gt 0) and (tq1 gt 0) and (tqb1 gt 0) and (tq1 lt 4.4e-9) and (tqb1 lt 4.4e-9)
+  let ok1 = (tstart gt 0) and (tclk1 gt 0) and (tck1 gt 0) and (tsb1 gt 0) and (tq1 gt 0) and (tqb1 gt 0) and (tq1 lt 4.4e-9) and (tqb1 lt 4.4e-9)
   let ok2 = (tclk2 gt 0) and (tck2 gt 0) and (trb2 gt 0) and (tq2 gt 0) and (tqb2 gt 0) and (tq2 lt 2.8e-9) and (tqb2 lt 2.8e-9)
   if ok1 and ok2
     let buf_ps = 1e12*max(tck1 - tclk1, tck2 - tclk2)
@@ -102,6 +111,8 @@ foreach tag 130 110 145
     let ibuf_ua = -1e6*ibuf
     let islc_ua = -1e6*islc
     let ilat_ua = -1e6*ilat
+    let precharge_split_mv = 1e3*max(abs(dpstart - dnstart), abs(outsstart - outrstart))
+    let precharge_sb_mv = 1e3*(rail - sbstart)
     echo "buf_delay_ps_cm$tag = $&buf_ps"
     echo "slicer_delay_ps_cm$tag = $&slicer_ps"
     echo "latch_delay_ps_cm$tag = $&latch_ps"
@@ -111,6 +122,8 @@ foreach tag 130 110 145
     echo "buf_current_ua_cm$tag = $&ibuf_ua"
     echo "slicer_current_ua_cm$tag = $&islc_ua"
     echo "latch_current_ua_cm$tag = $&ilat_ua"
+    echo "precharge_split_mv_cm$tag = $&precharge_split_mv"
+    echo "precharge_sb_mv_cm$tag = $&precharge_sb_mv"
   else
     echo "chain_failed_cm$tag: a crossing was not found or came a cycle late"
   end
