@@ -82,7 +82,7 @@ foreach side 1 -1
     alterparam qinit = $supply
     set zero = $zero_down
   end
-  set low = -1m
+  set low = -5m
   set top_end = 10m
   set lowest_right = 0
   foreach end $top_end $low
@@ -106,26 +106,25 @@ foreach side 1 -1
     end
   end
   if $lowest_right = 1
-    echo "right decision already at -1 mV, side $side"
-    set top = $low
-  else
-    set bottom = $low
-    set top = $top_end
-    repeat 12
-      let middle = ($bottom + $top) / 2
-      set middle = $&middle
-      let drive = ($side * $middle - $zero) / $gain
-      alterparam istep = $&drive
-      reset
-      tran 1p 4.85n
-      meas tran t_clk when v(clk)=$half rise=1
-      let t_read = t_clk + 800p
-      meas tran q_read find v(xrx.xdfe.q) at=$&t_read
-      if $side * (q_read - $supply / 2) > 0
-        set top = $middle
-      else
-        set bottom = $middle
-      end
+    echo "the latch already changes at -5 mV, side $side"
+    quit 1
+  end
+  set bottom = $low
+  set top = $top_end
+  repeat 13
+    let middle = ($bottom + $top) / 2
+    set middle = $&middle
+    let drive = ($side * $middle - $zero) / $gain
+    alterparam istep = $&drive
+    reset
+    tran 1p 4.85n
+    meas tran t_clk when v(clk)=$half rise=1
+    let t_read = t_clk + 800p
+    meas tran q_read find v(xrx.xdfe.q) at=$&t_read
+    if $side * (q_read - $supply / 2) > 0
+      set top = $middle
+    else
+      set bottom = $middle
     end
   end
 
