@@ -18,7 +18,7 @@ xinputn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32
 * vanish. The resistor delays their release to the tail's fall, and they take the charge again
 * as ck falls, so the summer outputs see about the same gate area in both phases. They hand
 * back more common-mode charge than the pair takes, so the summer outputs jump by about 0.3 V
-* at the edge, and the tap pair turns that into about 1 mV of bias towards a changed decision.
+* at the edge, and the tap pair turns that into 0.9 to 1.6 mV of bias towards a changed decision.
 xcancelp cancel inp cancel vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sized with the kick bench at the five corners
 xcanceln cancel inn cancel vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror of xcancelp
 xcancelres ck cancel vss sky130_fd_pr__res_high_po w=5.73 l=1.4 $ about 150 ohm
