@@ -12,6 +12,4 @@ xfirstn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.15 ad=2.32 as=4.64
 xsecondp ck ckb vddd vddd sky130_fd_pr__pfet_01v8 w=48 nf=4 l=0.15 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ skewed for the rising ck
 xsecondn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=10 nf=2 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ a gentle fall softens the precharge kick; 8 um left sb 70 mV off its rail at the next edge at ss_hot
 
-* estimated wire load, compact layout: ckb runs along both stages
-cwire_ckb ckb vss 2f
 .ends clock_buffer

@@ -59,15 +59,4 @@ xrinv2p rb rn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xrinv2n rb rn xrb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsinv2n
 xrckn xrb ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsckn
 
-* estimated wire loads, compact layout: 1 fF inside a gate, 2 fF between neighbours, 3 fF across the cell
-cwire_tail tail vss 2f
-cwire_dp dp vss 2f
-cwire_dn dn vss 2f
-cwire_outs outs vss 3f
-cwire_outr outr vss 3f
-cwire_sn sn vss 2f
-cwire_rn rn vss 2f
-cwire_xsb xsb vss 1f
-cwire_xrb xrb vss 1f
-cwire_cancel cancel vss 3f
 .ends slicer

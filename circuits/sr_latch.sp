@@ -30,11 +30,4 @@ xkeepqbn2 kqbn rb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xoutp dout qb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 fF load, kept small to spare qb
 xoutn dout qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS width
 
-* estimated wire loads, compact layout: 1 fF inside a keeper stack, 2 fF between neighbours
-cwire_s s vss 2f
-cwire_r r vss 2f
-cwire_kqp kqp vss 1f
-cwire_kqn kqn vss 1f
-cwire_kqbp kqbp vss 1f
-cwire_kqbn kqbn vss 1f
 .ends sr_latch

@@ -40,9 +40,4 @@ xmqb outn qb tail_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xnq outn q outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the overlap of xmq
 xnqb outp qb outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-* About 25 um of metal on each tail node, from the pair halves to the tail and degeneration.
-cwire_sp sp vss 3f
-cwire_sn sn vss 3f
-
 .ends summer

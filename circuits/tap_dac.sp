@@ -55,12 +55,4 @@ xu1_2 b1 idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 * bit 0 cells
 xu0_1 b0 idac vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-* 35 unit cells in a common-centroid array, each bit node running over its share of it.
-cwire_b4 b4 vss 3f
-cwire_b3 b3 vss 2.5f
-cwire_b2 b2 vss 2f
-cwire_b1 b1 vss 1.5f
-cwire_b0 b0 vss 1f
-
 .ends tap_dac

@@ -933,8 +933,7 @@ proc clock_buffer {axis y0} {
     set y [mirrored_row ck0 n $axis $y0 {
         {xfirstn_1 nfet_01v8 4 0.15 clk vss ckb}
         {xfirstn_2 nfet_01v8 4 0.15 clk ckb vss}
-        {xsecondn_1 nfet_01v8 4 0.15 ckb vss ck}
-        {xsecondn_2 nfet_01v8 4 0.15 ckb ck vss}
+        {xsecondn nfet_01v8 5 0.15 ckb vss ck}
     }]
     set second {pfet_01v8 4 0.15 ckb}
     set y [mirrored_row ck1 p $axis $y [list \
