@@ -297,3 +297,46 @@ Offset-loop OTA tail in triode
 The 2/4 um tail sat 33 mV from triode at ff_hot and 70 mV inside it at ff with high poly at 85 C, where the
 post-amplifier outputs, and so the OTA's input common mode, are lowest. The tail and its mirror diode went
 to 16/4 um, for a vdsat of 0.13 V and at least 103 mV of margin over the crossings.
+
+Slicer kickback at the sampling instant
+---------------------------------------
+As the tail fell, the 16/0.3 um input pair formed its channels and took gate charge from the summer
+outputs in proportion to the input, and its gate-drain overlap took more as dp and dn split. The slicer
+input difference dipped by 30 to 37% for about 40 ps. Two 20/0.3 um cancellation devices now hold the same
+charge while ck is low and hand it back through a 150 ohm resistor from ck, and overlap-only 6 um devices
+with their gates on the opposite drain cancel the gate-drain part.
+
+Cancellation driven through inverters
+-------------------------------------
+Cancellation devices driven from ck through two inverters released their charge about 50 ps after the
+tail had fallen, and the kick stayed at 17 to 28% at tt. A resistor from ck brings the release close
+enough to the tail's fall.
+
+Drain-switched input pair
+-------------------------
+Switches between the input pair and dp and dn kept the channels formed through precharge and cut the kick
+under 2%, but the pair then worked in triode during integration with little gain, and the offset sigma
+rose to 36 mV over 20 seeds.
+
+Slicer hysteresis through the tap pair
+--------------------------------------
+From the opposite previous decision the first slicer needed 0.9 mV at ss_hot, although 0.08 mV was enough
+with the tap off. The slicer's common-mode kick at the sampling edge moves the drain of whichever
+1/0.15 um tap device is on, so its current changes and the summer outputs step towards the previous
+decision. With the cancellation the kick goes up instead, and 0.9 to 1.6 mV now favours a changed decision.
+
+Longer evaluation at ss_hot
+---------------------------
+A clock buffer that kept ck high about 90 ps longer at ss_hot left dp nearly 0.4 V and sb 0.7 V under the
+rail at the next edge, because the precharge already needs most of the low half there.
+
+Loop delay held back by the precharge kick
+------------------------------------------
+When ck falls, the precharge moves the summer outputs by about 230 mV common mode and 5 to 10 mV
+differentially. If the tap step has not reached 90% by then, the loop delay grows by 60 to 130 ps: inner
+wire loads alone took the first slicer from 541 to 635 ps at ss_hot.
+
+Light latch keepers
+-------------------
+1 um keepers were 20 ps faster at ss_hot, but q overshot its rail by 80 mV as sb recovered, and the summer
+output at the next sample moved by 4.4 mV in the disturbance bench. 2 um keepers give 57 mV and 3.5 mV.
