@@ -45,3 +45,28 @@ def test_table_reads_real_and_complex(tmp_path):
 def test_a_failing_deck_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("broken\nx1 a b nosuchcell\n.end\n", tmp_path)
+
+
+def test_kit_header_takes_a_crossing_or_a_corner(tmp_path):
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    crossing = spice.kit_header(("fs", 1.71, -40, "high"), tmp_path)
+    assert "parameters_fet_fs.spice" in crossing and "corners/fs.spice" in crossing
+    assert "res_high__cap_high.spice" in crossing and "parameters_res_high.spice" in crossing
+    assert ".temp -40" in crossing and ".param vdd=1.71" in crossing
+    corner = spice.kit_header("ss_hot", tmp_path)
+    assert "parameters_fet_ss.spice" in corner and ".temp 85" in corner and "res_high__cap_high" in corner
+    typical = spice.kit_header("tt", tmp_path)
+    assert "parameters_res_nom.spice" in typical and "res_typical__cap_typical.spice" in typical
+
+
+def test_kit_header_refuses_an_unknown_passive_corner_or_kit(tmp_path):
+    (tmp_path / "sky130A" / "libs.tech" / "combined").mkdir(parents=True)
+    with pytest.raises(ValueError):
+        spice.kit_header(("tt", 1.8, 27, "medium"), tmp_path)
+    with pytest.raises(spice.SimulationError):
+        spice.kit_header("tt", tmp_path / "nokit")
+
+
+def test_run_gives_ngspice_the_signoff_settings(tmp_path):
+    spice.run("settings\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"ok = 1\"\n.endc\n.end\n", tmp_path)
+    assert "ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
