@@ -6,7 +6,7 @@ xfirstp ckb clk vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=
 xfirstn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.15 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ skewed for a fast falling ckb, the sampling edge
 
 * second stage
-* ck carries the slicer's kickback cancellation too, about 90 fF more than the slicer gates.
+* ck drives the slicer's tail, precharge and set and reset gates, about 60 fF with its wiring.
 * The sampling edge must leave the summer's tap step done before ck falls at ss_hot, because
 * the precharge kick at that edge holds the step back by 100 ps or more.
 xsecondp ck ckb vddd vddd sky130_fd_pr__pfet_01v8 w=48 nf=4 l=0.15 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ skewed for the rising ck

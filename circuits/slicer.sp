@@ -11,23 +11,16 @@ xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.5
 xinputp dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4.8 um2, twice the length for the offset
 xinputn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror of xinputp
 
-* kickback cancellation
-* As the tail falls, the input pair's channels form and take gate charge from the summer
-* outputs in proportion to the input, which took a third of the slicer input for about 40 ps.
-* The cancel devices hold the same charge while ck is low and hand it back as their channels
-* vanish. The resistor delays their release to the tail's fall, and they take the charge again
-* as ck falls, so the summer outputs see about the same gate area in both phases. They hand
-* back more common-mode charge than the pair takes, so the summer outputs jump by about 0.3 V
-* at the edge, and the tap pair turns that into 0.9 to 1.6 mV of bias towards a changed decision.
-xcancelp cancel inp cancel vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sized with the kick bench at the five corners
-xcanceln cancel inn cancel vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirror of xcancelp
-xcancelres ck cancel vss sky130_fd_pr__res_high_po w=5.73 l=1.4 $ about 150 ohm
-xneutp inp dn inp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gate on dn, channel on inp, so it stays off: overlap only, against the pair's gate-drain charge
-xneutn inn dp inn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xneutp
+* No kickback cancellation devices or neutralising devices on the inputs. Both were tried: devices
+* whose channels vanish as the pair's form, released through a resistor from ck, and cross-coupled
+* overlap devices against the pair's gate-drain charge. On the schematic they held the kick under 8%,
+* but in the drawn cell the release timing moved with the wiring (34% at ss_hot) and their gate area,
+* diffusion and the common-mode charge they add at the precharge edge added 60 and 115 ps to the loop
+* at ss_cold. The kick that remains, from the pair alone, is printed by the kick bench.
 
 * regenerative pair
-xnlatchs outs outr dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the input pair
-xnlatchr outr outs dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of xnlatchs
+xnlatchs outs outr dp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the losing output slews through it; 4 um was 22 ps slower at ss_hot, drawn
+xnlatchr outr outs dn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xnlatchs
 xplatchs outs outr vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider was slower, more load than gain
 xplatchr outr outs vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xplatchs
 
@@ -40,11 +33,12 @@ xeqd dp ck dn vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xeqo outs ck outr vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for outs and outr
 
 * first buffers
-* The losing side of the regenerative pair dips below 1 V before it recovers, so the first
-* inverters switch near 0.8 V and never pass the dip on to the latch.
-xsinv1p sn outs vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ against xsinv1n, a threshold near 0.8 V
+* The winning side of the regenerative pair dips to about 1 V before it recovers, so the first
+* inverters must switch below that dip and never pass it on to the latch. A 3 um PMOS put the
+* threshold so low at ss_cold that sn rose 180 ps after outs crossed half the supply.
+xsinv1p sn outs vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ against xsinv1n, a threshold near 0.9 V; 35 ps off the loop at ss_cold, drawn
 xsinv1n sn outs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ see xsinv1p
-xrinv1p rn outr vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xsinv1p
+xrinv1p rn outr vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsinv1p
 xrinv1n rn outr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xsinv1n
 
 * output gates, sb = nand(ck, sn)

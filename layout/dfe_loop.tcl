@@ -689,7 +689,7 @@ proc dac {x0 y0} {
         set c 0
         foreach bit [lindex $::dac_map $r] {
             if {$bit eq "d"} {
-                lappend devices [list xdac_spare {*}$unit vss vss vss]
+                lappend devices [list xdac_spare_${r}_$c {*}$unit vss vss vss]
             } else {
                 lset count $bit [expr {[lindex $count $bit] + 1}]
                 lappend devices [list xu${bit}_[lindex $count $bit] {*}$unit idac b$bit vss]
@@ -810,15 +810,13 @@ proc slicer {axis y0} {
         {xsl_dummy nfet_01v8 4 0.3 vss vss vss} \
         [list xinputp_1 {*}$p s_dp s_tail] [list xinputn_1 {*}$n s_tail s_dn~x] \
         [list xinputn_2 {*}$n s_dn~x s_tail] [list xinputp_2 {*}$p s_tail s_dp] \
-        {xnlatchs nfet_01v8 4 0.15 s_outr~x s_dp s_outs} \
+        {xnlatchs nfet_01v8 6 0.15 s_outr~x s_dp s_outs} \
         {xsinv1n nfet_01v8 2 0.15 s_outs vss s_sn} \
-        {xneutp nfet_01v8 6 0.15 s_dn~x outp outp} \
         {xtail nfet_01v8 3 0.15 ck s_tail vss}]]
-    set resistor {{xcancelres res res_high_po_5p73 1.4 ck s_cancel}}
     set row1 [mirrored_devices {
         {xsckp pfet_01v8 3 0.15 ck vddd sb}
         {xsinv2p pfet_01v8 1 0.15 s_sn sb vddd}
-        {xsinv1p pfet_01v8 3 0.15 s_outs vddd s_sn}
+        {xsinv1p pfet_01v8 6 0.15 s_outs vddd s_sn}
         {xplatchs pfet_01v8 2 0.15 s_outr~x s_outs vddd}
         {xprechs pfet_01v8 3 0.15 ck vddd s_outs}
         {xprechdp pfet_01v8 4 0.15 ck s_dp vddd}
@@ -828,19 +826,18 @@ proc slicer {axis y0} {
 
     # risers of the slicer's own nets, by their pins; the column's supplies, ck, sb, rb and the inputs
     # rise in the cell's own plan
-    placed_risers slicer $axis [list [list sl0 $row0] [list slr $resistor] [list sl1 $row1]] {
+    placed_risers slicer $axis [list [list sl0 $row0] [list sl1 $row1]] {
         s_outs {sl0.up sl0.down sl1.up sl1.down}
         s_sn {sl0.up sl0.down sl1.up sl1.down}
         s_dp {sl0.up sl1.up}
         s_outr~x {sl0.down sl1.down sl1.up}
-        s_dn~x {sl0.up sl0.down sl1.up}
+        s_dn~x {sl0.up sl1.up}
         outn~x {sl0.down}
     }
     set ::at(slicer,outp) [expr {$axis - 7.35}]
     set ::at(slicer,outn) [expr {$axis + 7.35}]
 
     set y [centred_row sl0 n $axis $y0 $row0]
-    set y [centred_row slr r $axis $y $resistor]
     set y [centred_row sl1 p $axis $y $row1]
 
     # crossovers: each net meets its alias from the other half
@@ -859,25 +856,22 @@ proc slicer {axis y0} {
 
 # ---------------------------------------------------------------------------------------------------
 # the summer's tap pair and its neutralising devices, between the latch and the slicer, so that q and qb
-# from the latch below stay short; outp and outn reach it on the slicer's input risers. The slicer's
-# kickback cancellation devices hang on outp and outn too, and share the row.
+# from the latch below stay short; outp and outn reach it on the slicer's input risers.
 
 proc tap_pair {axis y0} {
     mirrored_risers tap $axis {
         outn~x 8 {tp0.up}
     }
     riser tail_tap $axis tp0.up
-    foreach side {-1 1} { riser s_cancel [expr {$axis + $side * $::riser_pitch * 11}] tp0.up slr.down }
-    set cancel {nfet_01v8 4 0.3 outp s_cancel s_cancel}
     set y [mirrored_row tp0 n $axis $y0 [list \
         {xtap_dummy nfet_01v8 1 0.15 vss vss vss} \
-        [list xcancelp_1 {*}$cancel] [list xcancelp_2 {*}$cancel] [list xcancelp_3 {*}$cancel] \
-        [list xcancelp_4 {*}$cancel] [list xcancelp_5 {*}$cancel] \
         {xnq nfet_01v8 1 0.15 q outn~x outn~x} \
         {xmq nfet_01v8 1 0.15 q outp tail_tap}]]
-    set y1 [expr {$::track_y(tp0.up,outp) + 0.7}]
+    # The crossovers run below the row's tracks, away from ck, whose track crosses the slicer just
+    # above: a link of one input beside ck and of the other far from it set 0.9 mV of offset.
+    set y1 [expr {$::track_y(tp0.up,outp) - 0.7}]
     link outn $y1 $::at(slicer,outn) $::at(tap,outn~x)
-    link outp [expr {$y1 + 1.4}] $::at(slicer,outp) $::at(tap,outp~x)
+    link outp [expr {$y1 - 1.4}] $::at(slicer,outp) $::at(tap,outp~x)
     return $y
 }
 
@@ -963,16 +957,18 @@ proc main {} {
     }
 
     # right column: ck on the axis, then the nets that pass between its blocks, and its supplies
-    riser ck $right sl0.down slr.up sl1.down ck0.up ck1.up
+    riser ck $right sl0.down sl1.down ck0.up ck1.up
     riser clk [expr {$right - 1.4}] ck0.down ck1.down
     riser ckb [expr {$right + 1.4}] ck0.up ck0.down ck1.up ck1.down
+    # A supply riser stands between each slicer input and the set or reset output of its own half:
+    # beside it, sb's fall at each decision pulled outp down by about 9 mV.
     foreach side {-1 1} {
         set net [expr {$side < 0 ? "sb" : "rb"}]
-        riser $net [expr {$right + $side * 6 * $pitch}] la0.down la1.down sl0.up sl1.up
+        riser $net [expr {$right + $side * 9 * $pitch}] la0.down la1.down sl0.up sl1.up
         set net [expr {$side < 0 ? "outp" : "outn"}]
-        riser $net [expr {$right + $side * 7 * $pitch}] tp0.up tp0.down sl0.down sl0.up
-        riser vss [expr {$right + $side * 9 * $pitch}] tp0.tap tp0.up tp0.down la0.tap la0.up sl0.tap sl0.up \
-            sl0.down slr.tap ck0.tap ck0.up
+        riser $net [expr {$right + $side * 7 * $pitch}] tp0.up sl0.down
+        riser vss [expr {$right + $side * 6 * $pitch}] tp0.tap tp0.up tp0.down la0.tap la0.up sl0.tap sl0.up \
+            sl0.down ck0.tap ck0.up
         riser vddd [expr {$right + $side * 10 * $pitch}] la1.tap la1.up sl1.tap sl1.up ck1.tap ck1.up
     }
     riser tail_tap 12.0 dac6.up
@@ -998,7 +994,7 @@ proc main {} {
     set y_in [expr {$::track_y(sl0.down,outp) - 0.7}]
     link outp $y_in $::at(summer,outp) $::at(slicer,outp)
     link outn [expr {$y_in - 2.8}] $::at(summer,outn) $::at(slicer,outn)
-    link vss [expr {$::track_y(sum1.tap,vss)}] [expr {$left + 9 * $pitch}] [expr {$right - 9 * $pitch}]
+    link vss [expr {$::track_y(sum1.tap,vss)}] [expr {$left + 9 * $pitch}] [expr {$right - 6 * $pitch}]
     draw_risers
     check_connected
 
