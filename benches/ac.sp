@@ -46,6 +46,11 @@ let margins[5] = margin_post_n
 let margin = vecmin(margins) / 1m
 echo "sat_margin_mv = $&margin"
 
+* the offset-loop OTA's tail, which is lowest where the post-amplifier outputs are
+let margin_ota_tail = @m.xrx.xoffset.xntail.msky130_fd_pr__nfet_01v8[vds] - @m.xrx.xoffset.xntail.msky130_fd_pr__nfet_01v8[vdsat]
+let ota_margin = margin_ota_tail / 1m
+echo "ota_tail_margin_mv = $&ota_margin"
+
 ac dec 40 10k 100g
 let zt = vdb(xrx.xdfe.outp, xrx.xdfe.outn)
 let ztia = vdb(xrx.vtia)
