@@ -302,9 +302,10 @@ Slicer kickback at the sampling instant
 ---------------------------------------
 As the tail fell, the 16/0.3 um input pair formed its channels and took gate charge from the summer
 outputs in proportion to the input, and its gate-drain overlap took more as dp and dn split. The slicer
-input difference dipped by 30 to 37% for about 40 ps. Two 20/0.3 um cancellation devices now hold the same
-charge while ck is low and hand it back through a 150 ohm resistor from ck, and overlap-only 6 um devices
-with their gates on the opposite drain cancel the gate-drain part.
+input difference dipped by 30 to 37% for about 40 ps. Two 20/0.3 um cancellation devices were made to hold
+the same charge while ck is low and hand it back through a 150 ohm resistor from ck, and overlap-only 6 um
+devices with their gates on the opposite drain to cancel the gate-drain part. Both held the kick under 8% on
+the schematic and were removed once the loop was drawn (see the cancellation in the drawn cell, below).
 
 Cancellation driven through inverters
 -------------------------------------
@@ -323,7 +324,9 @@ Slicer hysteresis through the tap pair
 From the opposite previous decision the first slicer needed 0.9 mV at ss_hot, although 0.08 mV was enough
 with the tap off. The slicer's common-mode kick at the sampling edge moves the drain of whichever
 1/0.15 um tap device is on, so its current changes and the summer outputs step towards the previous
-decision. With the cancellation the kick goes up instead, and 0.9 to 1.6 mV now favours a changed decision.
+decision. With the cancellation the kick went up instead, and 0.9 to 1.6 mV favoured a changed decision.
+The cancellation is gone from the drawn cell; what limits the smallest input there is the decision window
+(below).
 
 Longer evaluation at ss_hot
 ---------------------------
@@ -340,3 +343,75 @@ Light latch keepers
 -------------------
 1 um keepers were 20 ps faster at ss_hot, but q overshot its rail by 80 mV as sb recovered, and the summer
 output at the next sample moved by 4.4 mV in the disturbance bench. 2 um keepers give 57 mV and 3.5 mV.
+
+Cancellation and neutralising devices in the drawn cell
+-------------------------------------------------------
+In the first extraction of the drawn loop the cancellation's release moved with the wiring: the kick was
+0.7% at tt, 34% at ss_hot and not measured at ss_cold, where the decision came after the window, and the
+loop took 827 ps at ss_cold against 720. The kick bench at ss_hot also showed the summer outputs never
+settling within a period, because the clock buffer's slow fall left ck low for about 250 ps. In the
+extracted netlist, without the cancellation devices the loop took 769 ps at ss_cold; without the
+neutralising devices as well, and with the first inverters' PMOS at 6 um, 651 ps. The neutralising
+devices put their drain diffusion on the summer outputs and doubled the common-mode charge that reaches
+them as dp and dn precharge, which held the tap step back. Both sets went out of the slicer.
+
+First inverter threshold at ss_cold
+-----------------------------------
+With a 3 um PMOS against a 2 um NMOS the first inverter after each StrongARM output switched so low at
+ss_cold that sn rose 180 ps after outs had crossed half the supply. A 6 um PMOS took 35 ps off the loop
+there and still switches below the winning output's dip to about 1 V.
+
+Regenerative pair at 4 um
+-------------------------
+The losing output slews through its regenerative NMOS once the pair drains are down. At 6 um the loop
+delay of the extracted cell fell by 22 ps at ss_hot.
+
+Tap-pair crossover beside ck
+----------------------------
+The metal4 crossover of outp in the tap-pair row landed 0.36 um above the ck track that crosses the
+slicer, so ck coupled 0.36 fF into outp and 0.22 fF into outn. Setting the two equal in the extracted
+netlist moved the trip point by 0.9 mV at ss_cold: the slicer moves about 0.45 mV for 0.07 fF of
+unequal clock coupling on its inputs. The crossovers now run below the row's tracks, and ck couples
+0.55 and 0.57 fF into the two inputs.
+
+Set output beside the slicer input
+----------------------------------
+The sb riser stood 1.05 um from the outp riser, and rb from outn: 0.74 fF from sb into outp against
+0.20 fF into outn. Each decision's fall of sb pulled outp about 9 mV down at the end of the kick
+window, and the kick read 12.2% at ss_hot. A vss riser now stands between them (0.27 against 0.17 fF),
+and the kick came to 2.1% at ss_hot in the design run of the kick bench.
+
+Risers of the regenerative outputs spread apart
+-----------------------------------------------
+outs and outr couple 6.3 fF, partly through their metal3 risers, which run side by side the height of
+the slicer in each half. In the extracted netlist, without that coupling the slicer was 46 ps faster at
+ss_hot and its decision window at ss_cold shrank from 2.7 to 0.7 mV. Risers kept 2.8 um from their
+complements took the coupling to 3.4 to 4.0 fF, but the risers then landed far from their pins, the
+total on each output grew from 21.4 to 26 fF, the loop became 15 ps slower and the trip point moved
+0.75 mV. They went back to 0.9 um. The rest of the coupling is at the cross-coupled devices themselves.
+
+Decision window at the slow corners
+-----------------------------------
+The smallest input that flips q from the opposite decision is the trip offset plus half a window in
+which the StrongARM has not resolved when ck falls: the precharge then erases it and the latch keeps
+its state. In the extracted cell alone the two trip points were -0.1 and -0.7 mV at tt and +2.1 and
+-3.1 mV at ss_cold. The slicer regenerates with a time constant of about 90 ps at the slow corners, so
+each halving of the window needs about 60 ps more evaluation. A clk pin pulse 200 ps longer brought
+ss_cold to +0.4 and -1.9 mV; set and reset held until the slicer outputs recover (sb as the plain
+inverse of sn), +1.7 and -2.4 mV for 14 ps more loop delay. A longer evaluation is paid for out of the
+precharge, which already needs most of the low half at ss_hot (see longer evaluation at ss_hot), so
+neither went in. A 0.1 mV window needs a time constant near 35 ps.
+
+Loop delay margin in the drawn cell
+-----------------------------------
+The drawn loop meets 720 ps with about 20 ps to spare at ss_hot. Of the changes tried on the extracted
+netlist, a 9 um slicer tail took 20 ps off at ss_hot but raises the offset, which is why the tail is
+small; three times wider equalisers and a clock that stays high 80 to 150 ps longer gained 0 to 14 ps.
+The tap step then ends 90 ps after the latch, which is the summer's own settling through its 0.5 kohm
+loads; halving them took the loop to 630 ps at ss_cold but cost a quarter of the summer gain.
+
+Tap polarity fault on the schematic alone
+-----------------------------------------
+Once the receiver benches simulated the extracted DFE loop, the planted fault that swaps the tap pair's
+outputs in the summer schematic no longer reached them, and the tap polarity row passed. The fault now
+makes the same slip in the drawing too, which LVS then matches, so only the row can catch it.
