@@ -4,7 +4,13 @@ Design review
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete
 cases through it by hand: headroom, range, stability and start-up at the worst corner, the loop budgets
 and the run times. Nothing was simulated in the review. A second reading of the plan added the tap DAC
-case at the end of the table. Each case is listed with its fix and the run that covers it.
+case (row 9). Rows 10 onward come from a review of the first whole circuit, with every netlist and bench
+read, short runs at the five corners, 17 crossings of process, passives, supply and temperature, and two
+PRBS7 runs at crossings; their failing cases are as measured there. Each case is listed with its fix and
+the run that covers it.
+
+Figures in the last column of rows 10 onward come from the sign-off run of commit 829f826 (``.ci/run``
+on a clean clone, 2026-12-20), unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +85,81 @@ case at the end of the table. Each case is listed with its fix and the run that 
        the DAC's range.
      - ``tap_weight`` (rows ``tap_step_min``, ``tap_step_max``, ``tap_lsb``) and ``prbs``
        (row ``tap_range``) at every corner.
+   * - 10
+     - Slicer kickback at the sampling instant: as the 16/0.3 um input pair turns on it draws gate charge
+       from the summer outputs, and the slicer-input difference dips 30 to 37% for about 40 ps at the
+       sampling instant. In the tt PRBS7 run the eye was 272 mV 60 ps before the instant, 187 mV at it.
+     - serious
+     - Cancellation devices and neutralising devices held the kick under 8% on the schematic, but in the
+       drawn cell their timing moved with the wiring (34% at ss_hot) and they slowed the loop by 60 and
+       115 ps at ss_cold, so they went out. The drawn cell couples the clock and the set and reset
+       outputs equally into both inputs, and what remains is the pair's own kick.
+     - Row ``slicer_kick`` (``kick`` bench) at every corner: -0.7 to 8.3%. At the crossings it reaches
+       11.7% (ff, high poly, 1.89 V, -40 C), a row of ``signoff/crossings.toml`` that stands unmet in
+       ``signoff/pending``. The PRBS7 eye at tt is 152.7 mV against 214.6 mV from the pulse response
+       (29% apart, from 37 to 43%).
+   * - 11
+     - Decision lost when ck falls: sb = nand(ck, sn) withdraws set as ck falls, so at ss_hot 0.65 mV at
+       the slicer left q unchanged and the previous bit repeated.
+     - serious
+     - The ``min_input`` bench bisects the smallest input of either sign that sets q right from the
+       opposite decision. Faster regeneration and a balanced drawing took the window down, but it is
+       set by the slicer's regeneration against the time ck is high (failure log: decision window at
+       the slow corners).
+     - Row ``slicer_min_input`` at every corner: 0.74 mV (tt) to 3.12 mV (ss_cold) against 0.1 mV,
+       unmet after three attempts and listed in ``signoff/pending``.
+   * - 12
+     - No supply rejection in band: vtia followed vdda at 0.355 V/V and the reference at 0.027, so vdda
+       reached the slicer-input difference at 0.92 V/V at 1 MHz and 1.03 at 100 MHz (tt).
+     - serious
+     - The dummy's filter capacitor is split between vdda and vss in the TIA's supply ratio, and a PMOS
+       gate from iin to vdda holds the TIA's own ratio flat to 300 MHz.
+     - Row ``supply_rejection`` (``supply`` bench, largest gain from 1 to 300 MHz) at every corner:
+       0.017 to 0.084 V/V. At the crossings it reaches 0.32 V/V (fs, high poly, 1.71 V, -40 C), unmet and
+       listed in ``signoff/pending``.
+   * - 13
+     - DFE loop delay margin before drawing: inner nodes carried no wire load; loads 2.5 times the listed
+       ones took ss_hot from 541 to 627 ps.
+     - serious
+     - The loop was drawn and its extraction simulated instead of estimates: the slicer lost its
+       cancellation and neutralising devices, and its regenerative pair and first inverters were
+       re-sized for the drawn wiring.
+     - Row ``loop_delay`` of ``signoff/dfe_loop.toml`` on the extracted cell alone: 379 to 699 ps
+       (ss_hot); row ``dfe_loop_delay`` in the receiver: 377 to 696 ps. The same receiver bench on the
+       schematic gives 218 to 416 ps (``signoff sim signoff/rx.toml dfe_delay --schematic``, same
+       commit).
+   * - 14
+     - Bandwidth at crossings of poly and transistor corners: 571 to 669 MHz where low poly meets tt or
+       ss transistors, 340 MHz at ff with high poly, 1.89 V, 85 C.
+     - serious
+     - The TIA inverter went to longer channels with longer loads, which hold its open-loop gain between
+       5.5 and 6.1, and the feedback resistor became one 1.41 um strip.
+     - ``signoff/crossings.toml``, the crossings that bound each figure: bandwidth 350 to 514 MHz.
+   * - 15
+     - Summer resistors that Magic's res_high_po cannot draw: w = 4, and w = 8 at l = 0.5 um, mostly
+       contact head.
+     - moderate
+     - Loads of two 1 kohm strips a side and degeneration of four 240 ohm strips, all 5.73 um wide.
+     - LVS of the drawn cell in ``signoff/dfe_loop.toml``: 106 devices and 14 ports match.
+   * - 16
+     - Ideal stand-ins in the DFE benches: B-sources for the bias block and an ideal source behind
+       150 ohm for the TIA, and no clk wire.
+     - moderate
+     - The receiver benches of the loop drive the whole receiver at its pins; the cell-alone bench
+       drives its inputs through kit resistors at the post-amplifier's output impedance and its bias
+       and clock pins through real source impedances.
+     - Rows ``dfe_loop_delay``, ``slicer_offset``, ``slicer_kick``, ``slicer_min_input`` and ``prbs``,
+       and ``loop_delay`` of ``signoff/dfe_loop.toml``.
+   * - 17
+     - Offset margin: 4.16 mV sigma over 30 seeds, upper 95% bound about 5.6 mV.
+     - moderate
+     - The slicer's tail kept small so that its pair has gain before the regenerative pair takes over,
+       and the summer loads as wide 5.73 um strips (failure log: slicer offset at the higher input common
+       mode). The figure is read with the drawn, extracted slicer.
+     - Row ``slicer_offset``: 3.36 mV sigma over 30 seeds at tt.
+   * - 18
+     - Offset-loop OTA tail 33 mV from triode at ff_hot.
+     - moderate
+     - Tail and mirror diode at 16/4 um.
+     - Row ``ota_tail_margin`` (``ac`` bench): 209 mV or more at the five corners, 107 mV at ff, high poly,
+       1.89 V, 85 C in ``signoff/crossings.toml``.
