@@ -834,8 +834,6 @@ proc slicer {axis y0} {
         s_dn~x {sl0.up sl1.up}
         outn~x {sl0.down}
     }
-    set ::at(slicer,outp) [expr {$axis - 7.35}]
-    set ::at(slicer,outn) [expr {$axis + 7.35}]
 
     set y [centred_row sl0 n $axis $y0 $row0]
     set y [centred_row sl1 p $axis $y $row1]
