@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. Its figures come
+from design runs of the bench it names (or, for the drawn DFE loop, of the loop_delay, kick and
+trip-point benches on the extracted netlist, edited where an entry says so) on the design as it stood
+then, not from a sign-off run; the sign-off figures are in the README and the design review.
 
 Post-amplifier current ratio
 ----------------------------
