@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac noise tia_loop dfe_delay prbs
 CORNER ?= tt
 
-.PHONY: all bench test unit signoff pending layout layout-picture
+.PHONY: all bench test unit signoff pending layout layout-picture input-range datasheet
 
 all: bench
 
@@ -27,6 +27,18 @@ build/layout/dfe_loop.gds: layout/dfe_loop.tcl
 # the committed picture of the layout
 layout-picture: build/layout/dfe_loop.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/dfe_loop_layout.png
+
+# PRBS7 at tt over the input range, each swing with the code that the model picks for it
+SWINGS ?= 2e-6,20e-6,200e-6
+input-range: layout
+	$(SIGNOFF) sim signoff/rx.toml prbs --corner tt --at swing=$(SWINGS) -j 3
+	$(PYTHON) doc/input_range.py build/signoff/rx.sim.prbs/spec doc/input_range.csv --name "$(RUN_NAME)"
+
+# the datasheet's plots, from a sign-off run's folder; RUN_NAME says which run it was
+RUN ?= build/signoff/rx
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "name the run, as in make datasheet RUN_NAME='sign-off run of ...'" >&2; exit 1; }
+	$(PYTHON) doc/plot_datasheet.py $(RUN) doc --name "$(RUN_NAME)"
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -103,3 +103,32 @@ def flip_point(decide, early, late, steps):
         else:
             late = middle
     return (early + late) / 2
+
+
+def worst(values, sent, bit):
+    """Index of the sent `bit` (1 or 0) whose sampled level lies closest to the threshold."""
+    values = np.asarray(values, dtype=float)
+    sent = np.asarray(sent, dtype=int)
+    if values.shape != sent.shape:
+        raise ValueError("values and sent bits must be of one length")
+    own = np.nonzero(sent == bit)[0]
+    if own.size == 0:
+        raise ValueError("no %d among the sent bits" % bit)
+    return int(own[np.argmin(values[own] if bit else -values[own])])
+
+
+def error_threshold(errs, reach, steps):
+    """Bisection for the smallest offset in (0, reach) at which errs(offset) turns True.
+
+    No error up to reach is a failed search, not a margin of reach.
+    """
+    low, high = 0.0, float(reach)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if errs(middle):
+            high = middle
+        else:
+            low = middle
+    if high == reach:
+        raise ValueError("no error with up to %.3g of offset" % reach)
+    return (low + high) / 2

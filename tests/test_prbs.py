@@ -97,3 +97,24 @@ def test_flip_point_refuses_a_decision_of_the_wrong_sense():
         prbs.flip_point(lambda x: x > 3.3, 0.0, 10.0, 10)
     with pytest.raises(ValueError):
         prbs.flip_point(lambda x: None, 0.0, 10.0, 10)
+
+
+def test_worst_bits_in_either_order():
+    sent = [1, 0, 1, 0]
+    assert prbs.worst([0.10, -0.05, 0.08, -0.09], sent, 1) == 2
+    assert prbs.worst([0.08, -0.09, 0.10, -0.05], sent, 1) == 0
+    assert prbs.worst([0.10, -0.05, 0.08, -0.09], sent, 0) == 1
+    assert prbs.worst([0.10, -0.09, 0.08, -0.05], sent, 0) == 3
+    with pytest.raises(ValueError):
+        prbs.worst([0.1, 0.2], [1, 1], 0)
+
+
+def test_error_threshold_finds_the_offset_that_errs():
+    found = prbs.error_threshold(lambda offset: offset > 0.37, 1.0, 5)
+    assert found == pytest.approx(0.37, abs=1 / 32)
+    assert prbs.error_threshold(lambda offset: offset > 0.74, 2.0, 5) == pytest.approx(2 * found)
+
+
+def test_no_error_is_a_failed_search():
+    with pytest.raises(ValueError):
+        prbs.error_threshold(lambda offset: False, 1.0, 5)

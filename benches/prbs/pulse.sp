@@ -1,7 +1,6 @@
-Receiver pulse response at the slicer input, tap off
+Receiver pulse response at the slicer input, tap off, clock still
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuits/dfe_loop.sp
 .include @ROOT@/circuits/rx_frontend.sp
 
 * supplies and PTAT reference
@@ -11,12 +10,12 @@ vss vss 0 0
 bref vdda ibias i = 20u*(temper+273.15)/300.15
 rref vdda ibias 1meg
 
-* photodiode: operating point at the 10 uA mean, then the test bits
+* photodiode: operating point at the mean, then the test bits
 ipd 0 iin pwl(@PWL@)
 cpd iin 0 200f
 
-* clock behind 50 ohm, running
-vclk clksrc 0 pulse(0 {vdd} 1n 50p 50p 350p 800p)
+* clock still, so the slicer's kick at its own instants stays off the cursors
+vclk clksrc 0 0
 rclk clksrc clk 50
 
 * tap off

@@ -1,7 +1,6 @@
 Receiver PRBS7 run, tap code and sampling phase from the model
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuits/dfe_loop.sp
 .include @ROOT@/circuits/rx_frontend.sp
 
 * supplies and PTAT reference
@@ -11,7 +10,7 @@ vss vss 0 0
 bref vdda ibias i = 20u*(temper+273.15)/300.15
 rref vdda ibias 1meg
 
-* photodiode: operating point at the 10 uA mean, then PRBS7 from @TSTART@
+* photodiode: operating point at the @MEAN@ A mean, then PRBS7 from @TSTART@
 ipd 0 iin pwl(@PWL@)
 cpd iin 0 200f
 

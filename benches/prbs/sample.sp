@@ -1,15 +1,13 @@
 Sampling instant of the slicer: a photocurrent step against one clock edge
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuits/dfe_loop.sp
 .include @ROOT@/circuits/rx_frontend.sp
 .include @ROOT@/benches/dfe_fixture.sp
 
-* operating point at the 10 uA mean, then a 0 until a step to a 1 at @TSTEP@, about 25 mV at the
-* slicer input either way
-ipd 0 iin pwl(0 10u 0.2n 10u 0.3n 8.5u @TSTEP0@ 8.5u @TSTEP1@ 11.5u)
+* operating point at the mean, then a 0 until a step to a 1 at @TSTEP@
+ipd 0 iin pwl(0 @MEAN@ 0.2n @MEAN@ 0.3n @BEFORE@ @TSTEP0@ @BEFORE@ @TSTEP1@ @AFTER@)
 
-* one edge at the clk pin, 50% at @TEDGE@
+* one clock edge behind 50 ohm, 50% at the source at @TEDGE@
 vclk clksrc 0 pulse(0 {vdd} @TEDGE0@ 50p 50p 950p 100n)
 rclk clksrc clk 50
 
@@ -22,10 +20,10 @@ vt0 tap0 0 0
 
 .control
 set num_threads=1
-save clk xrx.xdfe.outp xrx.xdfe.outn xrx.xdfe.sb xrx.xdfe.rb
+save xrx.xdfe.outp xrx.xdfe.outn xrx.xdfe.sb xrx.xdfe.rb
 tran 1p @TSTOP@
 let slicer_diff = v(xrx.xdfe.outp) - v(xrx.xdfe.outn)
 let decision = v(xrx.xdfe.rb) - v(xrx.xdfe.sb)
-wrdata sample.txt v(clk) slicer_diff decision
+wrdata sample.txt slicer_diff decision
 .endc
 .end
