@@ -41,6 +41,6 @@ xnup sg ota ota vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 xndn ota sg sg vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * current sink
-xnsink iin sg snk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate, so the degeneration holds to 1 GHz
-xrsink snk vss vss sky130_fd_pr__res_high_po w=0.35 l=11.3 $ 12 kohm: gm near 50 uS, within the noise share
+xnsink iin sg snk vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA at ss_hot with 0.35 V from iin to snk
+xrsink snk vss vss sky130_fd_pr__res_high_po w=0.35 l=3.1 $ 4 kohm: 0.4 V at a 100 uA mean, the noise share about 40 nA
 .ends offset_loop

@@ -418,3 +418,41 @@ Tap polarity fault on the schematic alone
 Once the receiver benches simulated the extracted DFE loop, the planted fault that swaps the tap pair's
 outputs in the summer schematic no longer reached them, and the tap polarity row passed. The fault now
 makes the same slip in the drawing too, which LVS then matches, so only the row can catch it.
+
+PRBS bench on the schematic loop
+--------------------------------
+The prbs bench is a command bench, and its list of blocks named the DFE loop's children (summer, tap
+DAC, slicer, latch and clock buffer) rather than the drawn loop, so its decks simulated the loop from
+its schematic while every plain bench simulated the extraction. The PRBS7 figures of the drawn loop's
+first sign-off were therefore schematic figures: at tt an eye of 153 mV at the sampling instant,
+6.59 mW and tap code 14. The bench now lists the drawn loop and its decks no longer include the loop's
+schematic; the tap weights still come from the summer and DAC schematics, at DC, where the wiring
+capacitance changes nothing. On the extracted loop at tt the eye is 174 mV and the power 7.37 mW with
+the same code. The slicer's dip at the sampling instant is smaller on the drawn cell (about 9%) than on
+its schematic (about 24%), because the drawing balances the clock and set and reset coupling into the
+two inputs.
+
+Cursor cross-check with a running clock
+---------------------------------------
+The transistor pulse run kept the clock running and took off a run of 0s alone, which removes the clock
+feedthrough but not the slicer's kick, because the kick scales with the input. The kicks fall at the
+clock's own instants, not at the model's cursors, and bent the pulse's falling edge: at tt its first
+postcursor read 20.2 mV against 18.1 mV from the model. With the clock held still the pulse is the linear
+response that the model describes, 17.9 mV, and the kick is carried on its own as the sampling gain.
+
+Post-amplifier load as the model's fault
+----------------------------------------
+A planted fault with the post-amplifier's load resistors at half their length was meant to move the
+model's cursors and fail the transimpedance row. The differential load in parallel carries part of the
+gain, so the post-amplifier went from 1.49 to 1.06 at tt and the transimpedance only to 75.0 dBohm at
+ff_hot, inside every row. The model's fault became the TIA placed with three of its four fingers, whose
+bandwidth falls to 317 MHz at ss_hot (``ac`` bench, schematic front end).
+
+Offset sink range
+-----------------
+The small degenerated sink (2/1 um over 12 kohm) ran out of gate drive at a mean photocurrent of 30 to
+40 uA: at 50 uA the slicer input sat 11 to 79 mV off zero over the corners, and a 200 uA pp input at a
+100 uA mean could not be run. The sink is now 8/0.5 um over 4 kohm, which holds the slicer input within
+2.3 mV at a 100 uA mean at every corner (operating point sweeps of the receiver). Its noise share rose
+from 23 to 34 nA at tt and the input noise from 82 to 86 nA (``noise`` bench), the offset loop's phase
+margin fell from 86 to 78 degrees at ss_cold, and start-up got faster (16 us at ss_cold).
