@@ -28,10 +28,12 @@ build/layout/dfe_loop.gds: layout/dfe_loop.tcl
 layout-picture: build/layout/dfe_loop.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/dfe_loop_layout.png
 
-# PRBS7 at tt over the input range, each swing with the code that the model picks for it
-SWINGS ?= 2e-6,20e-6,200e-6
+# PRBS7 at tt over the input range, each swing with the code that the model picks for it. A swing
+# with decision errors is a result to record, so the sweep goes on; a run that printed no figures
+# stops the table.
+SWINGS ?= 2e-6,4e-6,8e-6,20e-6,200e-6
 input-range: layout
-	$(SIGNOFF) sim signoff/rx.toml prbs --corner tt --at swing=$(SWINGS) -j 3
+	-$(SIGNOFF) sim signoff/rx.toml prbs --corner tt --at swing=$(SWINGS) -j 5
 	$(PYTHON) doc/input_range.py build/signoff/rx.sim.prbs/spec doc/input_range.csv --name "$(RUN_NAME)"
 
 # the datasheet's plots, from a sign-off run's folder; RUN_NAME says which run it was

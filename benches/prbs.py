@@ -248,8 +248,8 @@ def main():
         reach = choice.eye / measured_zt
         for side, bit in ((-1, 1), (1, 0)):
             worst = compared[prbs.worst(sampled, bits[compared], bit)]
-            margins[bit] = measured_zt * decision_margin(common, folder, supply, bits, worst, side, choice,
-                                                         delay, mean, swing, reach)
+            margins[bit] = decision_margin(common, folder, supply, bits, worst, side, choice, delay, mean,
+                                           swing, reach)
 
     print("errors = %d" % errors)
     print("bits = %d" % count)
@@ -285,9 +285,13 @@ def main():
     print("transistor_eye_mv = %.4g" % (eye * 1e3))
     print("eye_error_pct = %.4g" % (100 * abs(model_eye - eye) / eye))
     if margins:
-        print("margin_one_mv = %.4g" % (margins[1] * 1e3))
-        print("margin_zero_mv = %.4g" % (margins[0] * 1e3))
-        print("margin_eye_mv = %.4g" % ((margins[1] + margins[0]) * 1e3))
+        # referred to the slicer input through the small-signal transimpedance, which holds only
+        # while the chain is linear; the photocurrent offsets hold at any swing
+        print("margin_one_ua = %.4g" % (margins[1] * 1e6))
+        print("margin_zero_ua = %.4g" % (margins[0] * 1e6))
+        print("margin_one_mv = %.4g" % (margins[1] * measured_zt * 1e3))
+        print("margin_zero_mv = %.4g" % (margins[0] * measured_zt * 1e3))
+        print("margin_eye_mv = %.4g" % ((margins[1] + margins[0]) * measured_zt * 1e3))
     print("snr_db = %.4g" % ber.snr_db(choice.eye, sigma))
     if sensitivity is None:
         raise spice.SimulationError("no input up to 1 mA pp reaches a BER of %g" % BER)

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from rxmodel import spice  # noqa: E402
 
 COLUMNS = ["swing_uapp", "tap_code", "errors", "bits", "transistor_eye_mv", "model_eye_mv", "eye_error_pct",
-           "margin_eye_mv", "sensitivity_uapp", "code_lowest_uapp", "power_mw"]
+           "margin_one_ua", "margin_zero_ua", "margin_eye_mv", "sensitivity_uapp", "code_lowest_uapp", "power_mw"]
 
 
 def main():

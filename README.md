@@ -139,6 +139,14 @@ make test     # the unit tests and the whole sign-off, as CI runs them
 `make CORNER=ss_cold` runs the main benches at another corner. A single bench at one corner is
 `signoff sim signoff/rx.toml BENCH --corner tt`.
 
+```
+make input-range RUN_NAME='...'     # PRBS7 at tt from 2 to 200 uA pp, into doc/input_range.csv
+make datasheet RUN_NAME='...'       # the datasheet's plots and tables from build/signoff/rx
+```
+
+`make datasheet` reads the folder of a sign-off run (`RUN=build/signoff/rx` by default, as `make test`
+leaves it) and writes the PNGs and `doc/datasheet_tables.rst`; RUN_NAME is how they name that run.
+
 The project needs ngspice, Magic (which builds the DFE loop's layout from its script), the SKY130 kit
 under `PDK_ROOT` (sky130A), Python 3 with numpy, scipy, matplotlib and pytest, a Python with the klayout
 module for the layout picture (`make layout-picture`), and the sign-off command `signoff`, which judges
@@ -154,8 +162,8 @@ in `signoff/pending`, which CI prints.
 | circuits/ | one SPICE subcircuit a block; `dfe_loop.sp` and `rx_frontend.sp` wire them |
 | benches/ | ngspice decks for every row, the PRBS7 command bench and its deck templates |
 | benches/blocks/ | design benches of single blocks |
-| rxmodel/ | the model and the measurement code of the benches (Python) |
+| rxmodel/ | the model (`frontend.py`, `pda.py`, `ber.py`) and the benches' measurement code (Python) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | the DFE loop's Magic script and the layout picture's generator |
 | tests/ | unit tests; planted faults in tests/faults/ |
-| doc/ | design review, failure log and the layout picture |
+| doc/ | datasheet and its plot script, design review, failure log, input range runs, layout picture |
