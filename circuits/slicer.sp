@@ -25,10 +25,13 @@ xplatchs outs outr vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xplatchr outr outs vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xplatchs
 
 * precharge
-xprechs outs ck vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ also recharges dp through xnlatchs
-xprechr outr ck vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xprechs
-xprechdp dp ck vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dp back within 1 mV of the rail before the next edge
-xprechdn dn ck vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of xprechdp
+* ck is low for only about 200 ps at ss_cold. At 3 and 4 um the drawn cell began the next evaluation
+* with the last decision's losing side 0.2 V short of the other, and repeated that decision against
+* 100 mV of input.
+xprechs outs ck vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ also recharges dp through xnlatchs
+xprechr outr ck vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xprechs
+xprechdp dp ck vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dp within 20 mV of dn at the next edge at ss_cold
+xprechdn dn ck vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of xprechdp
 xeqd dp ck dn vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dp and dn rise together, so the precharge kick is common mode
 xeqo outs ck outr vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for outs and outr
 

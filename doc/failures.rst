@@ -456,3 +456,14 @@ The small degenerated sink (2/1 um over 12 kohm) ran out of gate drive at a mean
 2.3 mV at a 100 uA mean at every corner (operating point sweeps of the receiver). Its noise share rose
 from 23 to 34 nA at tt and the input noise from 82 to 86 nA (``noise`` bench), the offset loop's phase
 margin fell from 86 to 78 degrees at ss_cold, and start-up got faster (16 us at ss_cold).
+
+Incomplete precharge at ss_cold in the drawn loop
+-------------------------------------------------
+Once the prbs bench ran through the extracted loop, ss_cold gave 54 errors of 127. The clock buffer
+holds ck low for only about 200 ps there, and the slicer's precharge devices (3 um on the regenerative
+outputs, 4 um on the pair's drains) did not bring back the wiring-loaded nodes in that time: the
+losing output of the last decision was still 0.2 V below the other when the next evaluation began,
+and the slicer repeated the last decision against 100 mV of input. The precharge devices went to 6 and
+8 um, which balances the nodes within 20 mV at the next edge. With only those devices widened in the
+extracted netlist, the receiver's loop delay moved from 696 to 679 ps at ss_hot, its summer segment
+24 ps shorter.

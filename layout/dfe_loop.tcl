@@ -818,8 +818,8 @@ proc slicer {axis y0} {
         {xsinv2p pfet_01v8 1 0.15 s_sn sb vddd}
         {xsinv1p pfet_01v8 6 0.15 s_outs vddd s_sn}
         {xplatchs pfet_01v8 2 0.15 s_outr~x s_outs vddd}
-        {xprechs pfet_01v8 3 0.15 ck vddd s_outs}
-        {xprechdp pfet_01v8 4 0.15 ck s_dp vddd}
+        {xprechs pfet_01v8 6 0.15 ck vddd s_outs}
+        {xprechdp pfet_01v8 8 0.15 ck s_dp vddd}
         {xeqd pfet_01v8 1 0.15 ck s_dp s_dn~x}
         {xeqo pfet_01v8 0.5 0.15 ck s_outs s_outr~x}
     }]
