@@ -41,6 +41,9 @@ xnup sg ota ota vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 xndn ota sg sg vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * current sink
-xnsink iin sg snk vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 uA at ss_hot with 0.35 V from iin to snk
+* The sink's drain and gate-drain capacitance load iin against vss and upset the supply split that
+* xcs sets in the TIA; an 8/0.5 um sink raised the vdda-to-slicer gain at 300 MHz from 0.084 to 0.116
+* at ss_cold.
+xnsink iin sg snk vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 100 uA at ss_hot with 0.35 V from iin to snk, the least drain
 xrsink snk vss vss sky130_fd_pr__res_high_po w=0.35 l=3.1 $ 4 kohm: 0.4 V at a 100 uA mean, the noise share about 40 nA
 .ends offset_loop

@@ -452,10 +452,13 @@ Offset sink range
 -----------------
 The small degenerated sink (2/1 um over 12 kohm) ran out of gate drive at a mean photocurrent of 30 to
 40 uA: at 50 uA the slicer input sat 11 to 79 mV off zero over the corners, and a 200 uA pp input at a
-100 uA mean could not be run. The sink is now 8/0.5 um over 4 kohm, which holds the slicer input within
-2.3 mV at a 100 uA mean at every corner (operating point sweeps of the receiver). Its noise share rose
-from 23 to 34 nA at tt and the input noise from 82 to 86 nA (``noise`` bench), the offset loop's phase
-margin fell from 86 to 78 degrees at ss_cold, and start-up got faster (16 us at ss_cold).
+100 uA mean could not be run. An 8/0.5 um sink over 4 kohm held the slicer input within 2.3 mV at a
+100 uA mean at every corner (operating point sweeps of the receiver), but its drain capacitance upset
+the TIA's supply split and the vdda-to-slicer gain rose from 0.084 to 0.116 at ss_cold, over its 0.1
+limit. The sink is now 3/0.2 um over the same 4 kohm: within 5.2 mV at a 100 uA mean at ss_hot and
+2.7 mV at ss_cold, and 0.088 of supply gain at ss_cold. Its noise share rose from 23 to 34 nA at tt and
+the input noise from 82 to 86 nA (``noise`` bench), the offset loop's phase margin fell from 86 to 78
+degrees at ss_cold, and start-up got faster (18 us at ss_cold).
 
 Incomplete precharge at ss_cold in the drawn loop
 -------------------------------------------------
