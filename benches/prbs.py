@@ -82,9 +82,7 @@ def front_end(common, folder, mean):
     spice.run(fill("transfer.sp", MEAN="%.6g" % mean, **common), folder / "transfer")
     f, (tia, postamp, slicer) = spice.read_table(folder / "transfer" / "transfer.txt", 3, complex_values=True)
     band = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])
-    chain = frontend.FrontEnd(frontend.fit_tia(f[band], tia[band]),
-                              [frontend.fit_stage(f[band], postamp[band] / tia[band]),
-                               frontend.fit_stage(f[band], slicer[band] / postamp[band])])
+    chain = frontend.fit_chain(f[band], tia[band], postamp[band], slicer[band])
     fn, (density, _) = spice.read_table(folder / "transfer" / "noise.txt", 2)
     measured = abs(slicer[np.argmin(abs(f - FIT_BAND[0]))])
     return chain, fn, density, measured

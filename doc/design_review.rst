@@ -9,7 +9,7 @@ read, short runs at the five corners, 17 crossings of process, passives, supply 
 PRBS7 runs at crossings; their failing cases are as measured there. Each case is listed with its fix and
 the run that covers it.
 
-Figures in the last column of rows 10 onward come from the sign-off run of commit 829f826 (``.ci/run``
+Figures in the last column of rows 10 onward come from the sign-off run of commit fecaca8 (``.ci/run``
 on a clean clone, 2026-12-20), unless they name another run.
 
 .. list-table::
@@ -71,9 +71,10 @@ on a clean clone, 2026-12-20), unless they name another run.
      - With the clk pin edge at the pulse peak, the slicer samples about 100 ps late, so the transistor
        eye falls 20% under the model's and the tap over-corrects.
      - moderate
-     - The prbs bench measures the delay from the clk pin to the sampling instant and places the clock
+     - The prbs bench measures the delay from the clock edge to the sampling instant and places the clock
        so that the slicer samples at the model's phase.
-     - ``prbs`` prints ``sample_delay_ps`` and the transistor eye at that instant.
+     - ``prbs`` prints ``sample_delay_ps`` (from the clock source's edge) and both eyes at that instant;
+       row ``model_eye_agreement``: 3.8% at tt in the sign-off run of commit fecaca8.
    * - 9
      - A miswired or weak tap DAC passes every row: with the tap dead about 60 mV of eye remains at tt,
        so PRBS7 is still error-free; two swapped bits leave the model's code 19 working; a DAC at half
@@ -94,10 +95,11 @@ on a clean clone, 2026-12-20), unless they name another run.
        drawn cell their timing moved with the wiring (34% at ss_hot) and they slowed the loop by 60 and
        115 ps at ss_cold, so they went out. The drawn cell couples the clock and the set and reset
        outputs equally into both inputs, and what remains is the pair's own kick.
-     - Row ``slicer_kick`` (``kick`` bench) at every corner: -0.7 to 8.3%. At the crossings it reaches
-       11.7% (ff, high poly, 1.89 V, -40 C), a row of ``signoff/crossings.toml`` that stands unmet in
-       ``signoff/pending``. The PRBS7 eye at tt is 152.7 mV against 214.6 mV from the pulse response
-       (29% apart, from 37 to 43%).
+     - Row ``slicer_kick`` (``kick`` bench) at every corner: -2.5 to 7.6%. At the crossings it reaches
+       12.1% (ff, high poly, 1.89 V, -40 C), a row of ``signoff/crossings.toml`` that stands unmet in
+       ``signoff/pending``. Row ``model_eye_agreement``: at tt the model's eye, its worst-case eye of
+       198.2 mV times the sampling gain of 0.910 from its block run, is 180.4 mV against 173.8 mV on the
+       transistors (3.8%); the decision margin reads 192 mV.
    * - 11
      - Decision lost when ck falls: sb = nand(ck, sn) withdraws set as ck falls, so at ss_hot 0.65 mV at
        the slicer left q unchanged and the previous bit repeated.
@@ -106,7 +108,7 @@ on a clean clone, 2026-12-20), unless they name another run.
        opposite decision. Faster regeneration and a balanced drawing took the window down, but it is
        set by the slicer's regeneration against the time ck is high (failure log: decision window at
        the slow corners).
-     - Row ``slicer_min_input`` at every corner: 0.74 mV (tt) to 3.12 mV (ss_cold) against 0.1 mV,
+     - Row ``slicer_min_input`` at every corner: 0.64 mV (tt) to 3.36 mV (ss_cold) against 0.1 mV,
        unmet after three attempts and listed in ``signoff/pending``.
    * - 12
      - No supply rejection in band: vtia followed vdda at 0.355 V/V and the reference at 0.027, so vdda
@@ -115,7 +117,7 @@ on a clean clone, 2026-12-20), unless they name another run.
      - The dummy's filter capacitor is split between vdda and vss in the TIA's supply ratio, and a PMOS
        gate from iin to vdda holds the TIA's own ratio flat to 300 MHz.
      - Row ``supply_rejection`` (``supply`` bench, largest gain from 1 to 300 MHz) at every corner:
-       0.017 to 0.084 V/V. At the crossings it reaches 0.32 V/V (fs, high poly, 1.71 V, -40 C), unmet and
+       0.015 to 0.088 V/V. At the crossings it reaches 0.315 V/V (fs, high poly, 1.71 V, -40 C), unmet and
        listed in ``signoff/pending``.
    * - 13
      - DFE loop delay margin before drawing: inner nodes carried no wire load; loads 2.5 times the listed
@@ -124,9 +126,9 @@ on a clean clone, 2026-12-20), unless they name another run.
      - The loop was drawn and its extraction simulated instead of estimates: the slicer lost its
        cancellation and neutralising devices, and its regenerative pair and first inverters were
        re-sized for the drawn wiring.
-     - Row ``loop_delay`` of ``signoff/dfe_loop.toml`` on the extracted cell alone: 379 to 699 ps
-       (ss_hot); row ``dfe_loop_delay`` in the receiver: 377 to 696 ps. The same receiver bench on the
-       schematic gives 218 to 416 ps (``signoff sim signoff/rx.toml dfe_delay --schematic``, same
+     - Row ``loop_delay`` of ``signoff/dfe_loop.toml`` on the extracted cell alone: 392 to 687 ps
+       (ss_cold); row ``dfe_loop_delay`` in the receiver: 390 to 685 ps. The same receiver bench on the
+       schematic gives 223 to 424 ps (``signoff sim signoff/rx.toml dfe_delay --schematic``, same
        commit).
    * - 14
      - Bandwidth at crossings of poly and transistor corners: 571 to 669 MHz where low poly meets tt or
@@ -156,7 +158,7 @@ on a clean clone, 2026-12-20), unless they name another run.
      - The slicer's tail kept small so that its pair has gain before the regenerative pair takes over,
        and the summer loads as wide 5.73 um strips (failure log: slicer offset at the higher input common
        mode). The figure is read with the drawn, extracted slicer.
-     - Row ``slicer_offset``: 3.36 mV sigma over 30 seeds at tt.
+     - Row ``slicer_offset``: 3.79 mV sigma over 30 seeds at tt.
    * - 18
      - Offset-loop OTA tail 33 mV from triode at ff_hot.
      - moderate

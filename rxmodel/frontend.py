@@ -132,6 +132,13 @@ def fit_stage(f, h):
     return Stage(gain * np.exp(found.x[0]), start * np.exp(found.x[1]))
 
 
+def fit_chain(f, tia, postamp, slicer):
+    """The chain from the sampled transfers (per photodiode current) at the TIA output, the
+    post-amplifier output and the slicer input, each stage fitted on its own."""
+    return FrontEnd(fit_tia(f, tia), [fit_stage(f, np.asarray(postamp) / np.asarray(tia)),
+                                      fit_stage(f, np.asarray(slicer) / np.asarray(postamp))])
+
+
 def output_noise(f, input_density, transfer, low, high):
     """RMS noise (V) of an input-referred current density (A/rtHz) through a transfer, low to high Hz."""
     f = np.asarray(f, dtype=float)

@@ -99,3 +99,17 @@ def test_noise_refuses_bad_density_or_band():
         frontend.output_noise(f, np.ones(50), lambda x: 1.0, 1e6, 2e9)
     with pytest.raises(ValueError):
         frontend.output_noise(f, np.ones(49), lambda x: 1.0, 1e6, 1e9)
+
+
+def test_fit_chain_recovers_each_stage():
+    f = np.geomspace(10e6, 2.5e9, 100)
+    tia = frontend.Tia(5.4e3, 690e6, 0.5, 17e9)
+    postamp = frontend.Stage(-1.5, 2.5e9)
+    summer = frontend.Stage(1.5, 2.7e9)
+    h_tia = tia.transfer(f)
+    h_postamp = h_tia * postamp.transfer(f)
+    chain = frontend.fit_chain(f, h_tia, h_postamp, h_postamp * summer.transfer(f))
+    assert chain.tia.rt == pytest.approx(5.4e3, rel=1e-3)
+    assert chain.stages[0].gain == pytest.approx(-1.5, rel=1e-4)
+    assert chain.stages[1].pole == pytest.approx(2.7e9, rel=1e-4)
+    assert chain.midband() == pytest.approx(5.4e3 * 1.5 * 1.5, rel=1e-3)

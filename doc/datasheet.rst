@@ -1,0 +1,296 @@
+lublinkrx receive front end
+===========================
+
+lublinkrx turns the current of a photodiode into retimed bits at 1.25 Gb/s NRZ. It is transistor-level
+IP in SKY130: a shunt-feedback TIA, a resistor-loaded post-amplifier, an offset-cancellation loop, and a
+DFE loop of one tap (summer, 5-bit tap DAC, StrongARM slicer and SR latch) that is drawn in Magic. The
+front end is held to about a third of the baud rate, which buys transimpedance and lowers the noise,
+and the DFE tap takes out the first postcursor that this leaves. The tap code is a static pin that the
+model of the receiver picks from the pulse response.
+
+Every figure here comes from the sign-off run of commit fecaca8 (``.ci/run`` on a clean clone,
+2026-12-20) unless it names another run. In that run the DFE loop is simulated from its extraction
+(wiring capacitance, no wire resistance) and the other blocks from their schematics with estimated wire
+loads.
+
+Block diagram
+-------------
+
+::
+
+               iin                                                   tap[4:0]
+                |                                                       |
+    PD 200 fF --+--[ tia ]--vtia--[ postamp ]--pa_p/pa_n--+--[ dfe_loop ]------------- dout
+                |                    ^ vref               |   summer + tap_dac        ^
+                +--< sink --[ offset_loop ]<--------------+   slicer + sr_latch       |
+                                     |                        clock_buffer <-- clk ---+
+                [ tia_dummy ]--------+ (filtered reference)
+                [ bias ] <-- ibias (20 uA PTAT; every block is biased from it)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 40 42
+
+   * - Pin
+     - Type
+     - Function
+     - Conditions
+   * - ``iin``
+     - analog in
+     - Photodiode current, into the pin. The offset loop sinks its mean.
+     - 200 fF photodiode. Run from 2 to 200 uA pp with the mean at half the swing (1 to 100 uA).
+   * - ``clk``
+     - digital in
+     - Sampling clock. The rising edge samples the slicer input.
+     - 1.25 GHz, 0 to the supply, 50 ps edges, 50% duty, from 50 ohm. About 35 fF at the pin.
+   * - ``ibias``
+     - analog in
+     - Bias current, into the pin (a diode-connected NMOS).
+     - 20 uA at 27 C, proportional to absolute temperature.
+   * - ``tap[4:0]``
+     - digital in
+     - Tap code, static. Code 0 is no tap; each step adds about one LSB.
+     - 0 or the supply. The code comes from the model at the operating point (see Input range).
+   * - ``dout``
+     - digital out
+     - Retimed bit, CMOS. The decision of a clock edge is valid at the next rising edge.
+     - 20 fF load.
+   * - ``vdda``
+     - supply
+     - Analog supply: TIA, dummy, post-amplifier, offset loop, bias and summer.
+     - 1.71 to 1.89 V.
+   * - ``vddd``
+     - supply
+     - Supply of the slicer, latch and clock buffer.
+     - 1.71 to 1.89 V.
+   * - ``vss``
+     - ground
+     - Common ground and substrate.
+     -
+
+Operating conditions
+--------------------
+
+The rows hold from 1.71 to 1.89 V and from -40 to 85 C. The five corners of the sign-off are tt (1.8 V,
+27 C), ss_hot and ss_cold (slow devices, high poly resistance and capacitance, 1.71 V, at 85 and -40 C)
+and ff_cold and ff_hot (fast devices, low poly, 1.89 V, at -40 and 85 C). Unless a figure says
+otherwise, it is taken at tt with PRBS7 at 1.25 Gb/s, 20 uA pp at a 10 uA mean, and the tap code and
+sampling phase that the model picks at that corner.
+
+Where the eye is read
+---------------------
+
+Both the transistor eye and the model's eye are read at the instant where the slicer decides. The prbs
+bench finds that instant by moving a photocurrent step against one clock edge until the decision flips:
+at the flip the slicer input crosses zero at the sampling instant, a fixed delay after the clock
+source's edge (``sample_delay_ps``). The clock is then placed so that this instant falls at the model's
+sampling phase, and the eye is the lowest 1 less the highest 0 of the slicer-input difference at that
+instant over the 127 compared bits.
+
+At that instant the slicer's input pair is turning on and draws charge from the summer outputs, which
+shrinks the input difference for a few tens of ps. The model carries this as the slicer's sampling gain:
+the input difference at the sampling instant with the clock running, over the same with the clock
+still, for a static input at the level of the eye. The decision itself is taken on the whole signal, so
+the kick lowers the reading but not the margin. The decision margin is a second reading of the
+transistor eye that shows this: at tt the prbs bench adds a photocurrent offset to the worst 1 and the
+worst 0 of the PRBS7 run, with eight bits of their history, until a decision errs, and refers the
+offset to the slicer input through the DC transimpedance.
+
+Results
+-------
+
+Every row of the specification is met at the five corners. The model's eye is within 3.8% of the
+transistor eye at tt (2.4 to 10.1% at the other corners), and the stretch row, sensitivity at a BER of
+1e-12 from the model, is 1.66 to 2.40 uA pp against 8. Of the project's own rows, the smallest input that
+flips the latch in one clock period stays over its 0.1 mV target (0.64 mV at tt, 3.36 mV at ss_cold):
+inputs that close to the trip point regenerate too slowly at the slow corners, and three attempts at the
+slicer did not bring it down. It stands on the pending list with that figure. At the crossings of
+process, poly, supply and temperature in ``signoff/crossings.toml``, the vdda-to-slicer gain reaches
+0.315 V/V (fs, high poly, 1.71 V, -40 C) and the slicer's kick 12.1% (ff, high poly, 1.89 V, -40 C),
+both over their limits and also on the pending list.
+
+The drawn DFE loop has zero DRC errors in Magic and in the kit's KLayout deck, matches its schematic
+in LVS (106 devices, 14 ports), covers 7378 um2 and carries 716 fF of extracted wiring capacitance
+(wire resistance is not extracted). Its loop delay on its own (``signoff/dfe_loop.toml``) is 392 to
+687 ps.
+
+At tt the decision margin is 96 mV on each side, an eye of 192 mV as the slicer decides, against
+174 mV read at the sampling instant and 198 mV of linear worst-case eye from the model. The kick thus
+lowers the reading by 9% without costing decision margin. Power is 7.5 mW at tt and 10.9 mW at ff_hot.
+
+The tables below are generated from that run's ``spec/values.csv`` and run folders. The last column
+of the first says what each figure comes from: transistors with the loop extracted, transistors on the
+schematic (the tap weight bench holds the summer and DAC at DC), or the model.
+
+.. include:: datasheet_tables.rst
+
+Typical curves
+--------------
+
+The plots are generated by ``make datasheet`` (``doc/plot_datasheet.py``) from the folders of the
+sign-off run named above, and each says so in its corner.
+
+.. figure:: transimpedance.png
+
+   Transimpedance from the photodiode current to the slicer input at the five corners: the prbs
+   bench's .ac run of the transistors (solid) and the model fitted to it (dotted). The dashed line is
+   the 74 dBohm limit.
+
+.. figure:: input_noise.png
+
+   Input-referred current noise density from .noise at the five corners, an estimate with the clock
+   stopped.
+
+.. figure:: pulse_response.png
+
+   Pulse response at the slicer input at tt, one bit of 20 uA pp: the transistors with the clock held
+   still and the model, the model's cursors at its sampling phase, and the first postcursor that the
+   tap leaves.
+
+.. figure:: prbs_eye.png
+
+   PRBS7 at tt, the slicer-input difference around each sampling instant. Left, the transistors with
+   the clock running, so the slicer's kick shows at the instant. Right, the model's linear waveform from
+   its pulse response, with the tap as a step that follows each decision by the loop delay of the
+   ``dfe_delay`` bench. The bars are the two eyes that the row compares: the model's is its worst-case
+   eye times the sampling gain.
+
+.. figure:: ber.png
+
+   Bit error ratio against input amplitude from the model at tt: tap off, the code picked at 20 uA pp,
+   the best code at each input, and the best code with the slicer offset at 3 sigma of the mismatch
+   run (the offset row's sigma, referred to the slicer input).
+
+.. figure:: dfe_timing.png
+
+   The DFE loop's delay at each corner on the extracted loop, split into the clock buffer, the slicer,
+   the latch and the summer's tap step, against the 720 ps limit.
+
+.. figure:: offset_mismatch.png
+
+   Summer-plus-slicer offset over the 30 fixed seeds of the mismatch run at tt.
+
+.. figure:: dfe_loop_layout.png
+
+   The drawn DFE loop (``make layout-picture``).
+
+The model
+---------
+
+The model in ``rxmodel/`` follows Section II of the optical receiver tutorial of Radi et al. The TIA is
+its equation (1) in the form of a midband transimpedance, a natural frequency, a quality factor and a
+right-half-plane zero. The post-amplifier and the summer are a gain and a pole each. The prbs bench fits
+these to its own .ac run of the receiver at the corner (10 MHz to 2.5 GHz), and takes the input-referred
+noise spectrum from a .noise run of the same netlist, the signed weight of every tap code from a DC run
+of the summer and DAC, the nominal trip point of the summer and slicer from a bisection on their
+decision, and the sampling gain from two transients. From these the model gives the pulse response at
+the slicer input, its cursors, the worst-case eye of peak distortion analysis with one tap (the
+tutorial's equation 13, the first postcursor left as the residue of the tap), the rms noise at the
+slicer input (1 MHz to 10 GHz, the tutorial's equation 14), the worst-case SNR of its equation (10),
+the tap code and sampling phase that give the widest eye, and the input at which the bit error ratio
+reaches 1e-12 (Q = 7.03 against the eye's half less the slicer's offset).
+
+The transistor pulse run, with the clock held still, is a cross-check of the model's cursors, and both
+are printed at each corner.
+
+Input range
+-----------
+
+PRBS7 was run at tt at five swings from 2 to 200 uA pp, each at a mean of half its swing and with the
+tap code that the model picks for it (``make input-range``, recorded in ``doc/input_range.csv`` from
+``signoff sim`` on commit fecaca8). Every run decided all 127 compared bits correctly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 8 12 12 10 14 12
+
+   * - Swing (uA pp)
+     - Code
+     - Errors
+     - Eye, transistors (mV)
+     - Eye, model (mV)
+     - Difference
+     - Decision margin, 1 / 0 (uA)
+     - Lowest input of the code (uA pp)
+   * - 2
+     - 1
+     - 0
+     - 18.3
+     - 18.9
+     - 3.0%
+     - 0.76 / 0.86
+     - 1.82
+   * - 4
+     - 3
+     - 0
+     - 35.7
+     - 37.2
+     - 4.2%
+     - 1.59 / 1.69
+     - 2.15
+   * - 8
+     - 6
+     - 0
+     - 71.2
+     - 73.5
+     - 3.3%
+     - 3.18 / 3.18
+     - 2.83
+   * - 20
+     - 14
+     - 0
+     - 173.8
+     - 180.4
+     - 3.8%
+     - 7.98 / 7.98
+     - 4.66
+   * - 200
+     - 31
+     - 0
+     - 577.6
+     - 1506
+     - 161%
+     - 92.2 / 51.7
+     - 8.70
+
+The decision margin is the photocurrent offset at which the worst 1 or the worst 0 of the run errs. At
+2 uA pp it is 0.76 and 0.86 uA, 9.2 and 10.4 mV at the slicer, against 1.18 mV of rms noise that the
+model finds there: about 7.8 sigma, which is why the model's sensitivity at a BER of 1e-12 (1.8 to
+2.0 uA pp over these runs) lies just under 2 uA pp.
+
+At 200 uA pp the front end compresses. The model, which is linear, asks for a tap of 159 mV, so it picks
+the DAC's top code (31, 40 mV), and its eye is three times the transistors'. The transistors still
+decide every bit, because the compressed pulse's first postcursor is only 1.7 mV. The model's figures do
+not hold there, and nothing was run between 20 and 200 uA pp to say where compression begins.
+
+The tap weight is absolute, so a code picked at one swing over-corrects a smaller one. The model gives
+the lowest input at which each code still reaches a BER of 1e-12 (last column): code 14, picked at
+20 uA pp, serves down to 4.7 uA pp. It finds no upper end, because the eye without a tap is open and a
+larger input only under-corrects. The transistors were run with each code at its own swing only; code
+14 was not run at 2 or 200 uA pp.
+
+The offset loop sinks the mean photocurrent. Operating-point sweeps of the receiver (design runs on the
+circuit of commit fecaca8) hold the slicer input within 5.2 mV of zero at a 100 uA mean at every corner;
+at 150 uA the slow corners run out (97 mV at ss_cold, 181 mV at ss_hot).
+
+What was not run
+----------------
+
+These were not run, and no figure here covers them:
+
+- Wire resistance of the drawn loop (the extraction is capacitance only), and the kit's density and
+  antenna rules. The TIA, dummy, post-amplifier, offset loop and bias are not drawn.
+- Noise in the time domain. ngspice's devices are silent in a transient, so every noise figure is an
+  estimate from .noise of the receiver with the clock stopped. The slicer's own noise, which only a
+  periodic noise analysis would give, is not in it, and the PRBS7 runs have no noise.
+- Clock jitter, supply noise and mismatch in the PRBS7 runs. Mismatch enters the offset, residual offset
+  and tap DAC rows, and the BER plot's curve at a 3 sigma offset.
+- Patterns longer than PRBS7 (one period of 127 bits after 20 bits of warm-up) and runs of identical
+  digits beyond seven. The model leaves out the offset loop's high-pass, whose loop crosses unity near
+  0.1 MHz.
+- PRBS7 at the crossings of process, poly, supply and temperature in ``signoff/crossings.toml``, and the
+  input range at any corner but tt. The decision margin is taken at tt only.
+- Tap adaptation. The tap code is a static pin; sign-sign LMS adaptation is not part of this IP.

@@ -21,57 +21,58 @@ response.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (the unit tests and `signoff run` of every
-configuration) on a clean clone of commit 829f826 (2026-12-20), at the five corners of the
+configuration) on a clean clone of commit fecaca8 (2026-12-20), at the five corners of the
 specification. The DFE loop (summer, tap DAC, slicer, SR latch and clock buffer) is drawn, and every
-receiver bench that runs through it simulates its extraction (wiring capacitance); the TIA, dummy,
-post-amplifier, offset loop and bias are simulated from their schematics. The result is the worst corner,
-with the range over the corners where there is one. The verdicts of that run: `dfe_loop` SIGNOFF PASS;
-`rx` and `crossings` SIGNOFF OPEN, with the open rows below, each on the pending list.
+receiver bench that runs through it, the PRBS7 bench included, simulates its extraction (wiring
+capacitance); the TIA, dummy, post-amplifier, offset loop and bias are simulated from their schematics.
+The verdicts of that run: `dfe_loop` SIGNOFF PASS; `rx` and `crossings` SIGNOFF OPEN, with the open rows
+below, each on the pending list. The datasheet, `doc/datasheet.rst`, has every row at every corner,
+the model's figures and the plots.
 
 | row | limit | result | worst corner |
 |---|---|---|---|
-| transimpedance | at least 74 dBohm | 77.9 dBohm (77.9 to 83.0) | ff_hot |
+| transimpedance | at least 74 dBohm | 77.8 dBohm (77.8 to 83.0) | ff_hot |
 | bandwidth | 330 to 560 MHz | 375 MHz (375 to 495) | ss_hot |
-| input noise, estimate from .noise | at most 250 nA rms | 99 nA (69 to 99) | ff_hot |
+| input noise, estimate from .noise | at most 250 nA rms | 103 nA (72 to 103) | ff_hot |
 | PRBS7 errors, tap code from the model | 0 | 0 of 127 at every corner | all |
-| TIA loop phase margin | at least 55 deg | 84.5 deg (84.5 to 89.2) | ss_hot |
+| TIA loop phase margin | at least 55 deg | 84.8 deg (84.8 to 89.4) | ss_hot |
 | dummy TIA loop phase margin | at least 55 deg | 84.0 deg (84.0 to 88.1) | ss_hot |
-| offset loop phase margin | at least 55 deg | 85.7 deg (85.7 to 87.2) | ss_cold |
-| offset loop low-pass corner | at most 2 MHz | 371 Hz | ff_cold |
-| start-up | at most 50 us | 25.3 us (17.5 to 25.3) | ss_hot |
-| DFE loop delay, receiver, extracted loop | at most 720 ps | 696 ps (377 to 696) | ss_hot |
-| DFE loop delay, drawn cell alone, extracted | at most 720 ps | 699 ps (379 to 699) | ss_hot |
-| summer plus slicer offset | sigma at most 5 mV | 3.36 mV over 30 seeds | tt |
-| power | at most 15 mW at tt | 6.59 mW | tt |
-| model eye against transistors | at most 15% at tt | open: the full model is not built yet | |
-| sensitivity at 1e-12 (stretch) | at most 8 uA pp | not computed yet | |
+| offset loop phase margin | at least 55 deg | 78.4 deg (78.4 to 82.4) | ss_cold |
+| offset loop low-pass corner | at most 2 MHz | 439 Hz | ff_hot |
+| start-up | at most 50 us | 17.9 us (12.7 to 17.9) | ss_cold |
+| DFE loop delay, receiver, extracted loop | at most 720 ps | 685 ps (390 to 685) | ss_cold |
+| DFE loop delay, drawn cell alone, extracted | at most 720 ps | 687 ps (392 to 687) | ss_cold |
+| summer plus slicer offset | sigma at most 5 mV | 3.79 mV over 30 seeds | tt |
+| power | at most 15 mW at tt | 7.50 mW | tt |
+| model eye against transistors | at most 15% at tt | 3.8% (model 180.4 mV, transistors 173.8 mV) | tt |
+| sensitivity at 1e-12, model (stretch) | at most 8 uA pp | 2.40 uA pp (1.66 to 2.40) | ff_hot |
 
 The project's own rows, from the same run:
 
 | row | limit | result | worst corner |
 |---|---|---|---|
-| slicer kick, static input, clock running | at most 10% | 8.3% (-0.7 to 8.3) | ss_cold |
-| smallest input that flips q | at most 0.1 mV | open: 3.12 mV (0.74 to 3.12) | ss_cold |
-| vdda to slicer input, 1 to 300 MHz | at most 0.1 V/V | 0.084 V/V (0.017 to 0.084) | ss_cold |
-| residual offset at the slicer, loop closed | within 15 mV, 3 sigma of 30 seeds | -9.1 to +10.2 mV | tt |
+| slicer kick, static input, clock running | at most 10% | 7.6% (-2.5 to 7.6) | ff_cold |
+| smallest input that flips q | at most 0.1 mV | open: 3.36 mV (0.64 to 3.36) | ss_cold |
+| vdda to slicer input, 1 to 300 MHz | at most 0.1 V/V | 0.088 V/V (0.015 to 0.088) | ss_cold |
+| residual offset at the slicer, loop closed | within 15 mV, 3 sigma of 30 seeds | -9.3 to +7.6 mV | tt |
 | offset-loop OTA tail, vds - vdsat | at least 50 mV | 209 mV (209 to 378) | ff_hot |
 | tap DAC step, nominal at each corner and 10 seeds at tt | 0.5 to 1.5 LSB | 0.91 to 1.03 nominal, 0.83 to 1.13 over seeds | |
 | tap LSB | 0.5 to 2 mV | 0.88 to 1.70 mV | |
 | tap step of a 1 decision at code 16, right sign | at least 10 mV | 28.2 mV (28.2 to 55.2) | ff_cold |
-| model's tap code | within the DAC | 6 to 26 | ss_cold |
+| model's tap code | within the DAC | 7 to 26 | ss_cold |
 
-The drawn DFE loop, from the same run: 7232 um2, zero DRC errors in Magic and in the kit's KLayout
-deck (density and antenna rules were not run), LVS match (106 devices, 14 ports), and 701 fF of extracted
-wiring capacitance; wire resistance is not extracted. Its delay against the
-schematic, the receiver's `dfe_delay` bench (clk pin to the summer output within 10% of its tap step):
+The drawn DFE loop, from the same run: 7378 um2, zero DRC errors in Magic and in the kit's KLayout
+deck (density and antenna rules were not run), LVS match (106 devices, 14 ports), and 716 fF of extracted
+wiring capacitance; wire resistance is not extracted. Its delay against the schematic, the receiver's
+`dfe_delay` bench (clk pin to the summer output within 10% of its tap step):
 
 | corner | schematic ps | extracted ps | clock buffer | slicer | latch | summer |
 |---|---|---|---|---|---|---|
-| tt | 317 | 525 | 49 | 285 | 122 | 69 |
-| ss_hot | 416 | 696 | 60 | 383 | 150 | 102 |
-| ss_cold | 382 | 670 | 60 | 360 | 152 | 99 |
-| ff_cold | 218 | 377 | 39 | 194 | 95 | 49 |
-| ff_hot | 268 | 432 | 42 | 236 | 105 | 49 |
+| tt | 323 | 541 | 52 | 301 | 122 | 67 |
+| ss_hot | 424 | 683 | 63 | 405 | 149 | 67 |
+| ss_cold | 385 | 685 | 62 | 375 | 152 | 96 |
+| ff_cold | 223 | 390 | 40 | 205 | 95 | 49 |
+| ff_hot | 276 | 448 | 44 | 250 | 105 | 49 |
 
 The schematic column is `signoff sim signoff/rx.toml dfe_delay --schematic` on the same commit; the
 extracted column and its segments are from the sign-off run. Wiring adds about two thirds to the loop,
@@ -82,41 +83,43 @@ most of it on the slicer's inner nodes and the summer outputs (failure log).
 `doc/dfe_loop_layout.png` is generated by `layout/plot_layout.py` from the GDS that `make layout`
 builds from `layout/dfe_loop.tcl`.
 
-The stages at each corner, from the `ac` bench of that run (gains at 10 MHz, poles where each stage's
-own response is 3 dB down):
+### The model and the PRBS7 runs
 
-| corner | TIA kohm | TIA -3 dB MHz | post-amplifier gain | post-amplifier pole GHz | summer gain | summer pole GHz | chain dBohm | chain MHz |
-|---|---|---|---|---|---|---|---|---|
-| tt | 5.40 | 449 | 1.49 | 2.47 | 1.50 | 3.71 | 81.6 | 431 |
-| ss_hot | 6.27 | 392 | 1.38 | 2.03 | 1.62 | 2.96 | 82.9 | 375 |
-| ss_cold | 5.80 | 391 | 1.42 | 2.12 | 1.72 | 3.14 | 83.0 | 376 |
-| ff_cold | 4.51 | 513 | 1.45 | 3.15 | 1.35 | 4.85 | 78.9 | 495 |
-| ff_hot | 4.76 | 479 | 1.26 | 2.96 | 1.30 | 4.54 | 77.9 | 463 |
+At each corner the prbs bench runs the blocks that the model needs (the receiver's .ac transfer and
+.noise spectrum, the tap weights, the slicer's trip point and its sampling gain under kick), and the
+model in `rxmodel/` gives the pulse response, the cursors, the peak-distortion eye, the worst-case SNR,
+the tap code, the sampling phase and the sensitivity. The transistors then run PRBS7 with that code and
+phase. The two eyes are read at the instant where the slicer decides (`doc/datasheet.rst`, where the
+eye is read).
 
-The PRBS7 runs of that sign-off, one a corner, with the code and sampling phase that the model picked
-from each corner's own pulse response and tap weights:
+| corner | tap code | first postcursor mV, model / transistors | eye mV, model / transistors | difference | sensitivity uA pp | power mW |
+|---|---|---|---|---|---|---|
+| tt | 14 | 18.1 / 17.9 | 180.4 / 173.8 | 3.8% | 1.94 | 7.50 |
+| ss_hot | 17 | 29.2 / 30.5 | 189.8 / 180.4 | 5.2% | 2.09 | 6.03 |
+| ss_cold | 26 | 28.1 / 29.8 | 190.1 / 172.7 | 10.1% | 1.66 | 4.71 |
+| ff_cold | 10 | 8.8 / 8.6 | 140.7 / 136.4 | 3.2% | 1.87 | 10.0 |
+| ff_hot | 7 | 9.8 / 9.6 | 122.9 / 120.0 | 2.4% | 2.40 | 10.9 |
 
-| corner | tap code | first postcursor mV | tap weight mV | clk pin to sampling instant ps | eye from the pulse response mV | transistor eye mV | power mW |
-|---|---|---|---|---|---|---|---|
-| tt | 14 | 17.5 | 18.1 | 69 | 215 | 153 | 6.59 |
-| ss_hot | 18 | 30.5 | 30.9 | 93 | 227 | 163 | 5.20 |
-| ss_cold | 26 | 28.1 | 28.1 | 81 | 223 | 149 | 3.88 |
-| ff_cold | 10 | 8.5 | 8.8 | 49 | 167 | 115 | 9.02 |
-| ff_hot | 6 | 8.4 | 8.4 | 62 | 146 | 100 | 9.84 |
+The transistor cursors come from a pulse run with the clock held still. The model's eye is its
+worst-case eye times the slicer's sampling gain (0.90 to 0.92), because the slicer's input pair draws
+charge from the summer outputs just as it samples. At tt the decision margin (an offset at the input
+until the worst 1 or the worst 0 of the run errs) is 96 mV on each side: 192 mV as the slicer decides.
 
-The transistor eye at the slicer input is 29 to 33% smaller than the peak-distortion eye of the linear
-pulse response; it was 37 to 43% before the slicer's kick was reduced. The model agreement row, which
-compares a model eye from block parameters with the transistor eye, is open until that model is built.
+The input range, at tt: PRBS7 at 2, 4, 8, 20 and 200 uA pp, each at a mean of half its swing and with
+the model's code for it, decided all 127 bits every time (`make input-range`, recorded in
+`doc/input_range.csv` from `signoff sim` on commit fecaca8). The model agrees with the transistor eye
+within 4.2% from 2 to 20 uA pp; at 200 uA pp the front end compresses and the linear model does not
+hold (datasheet, input range).
 
 Crossings: `signoff/crossings.toml` holds the crossings of process, poly, supply and temperature that
 bound each figure, out of 65 runs of the front end's benches and 60 of the DFE loop's. In that run the
-bandwidth spans 350 to 514 MHz and the transimpedance 75.9 to 85.7 dBohm over them. Two rows are open
-there: the vdda-to-slicer gain reaches 0.32 V/V at fs, high poly, 1.71 V, -40 C, and the slicer kick
-11.7% at ff, high poly, 1.89 V, -40 C.
+bandwidth spans 350 to 514 MHz and the transimpedance 75.9 to 85.6 dBohm over them. Two rows are open there: the
+vdda-to-slicer gain reaches 0.315 V/V at fs, high poly, 1.71 V, -40 C, and the slicer kick 12.1% at ff,
+high poly, 1.89 V, -40 C.
 
 The TIA runs from vdda rather than through the planned PMOS current source, which did not fit 1.71 V
-at ss_cold, so its current follows the corner, and so does the post-amplifier's. Power stays under half
-the limit.
+at ss_cold, so its current follows the corner, and so does the post-amplifier's. Power stays under the
+limit at every corner, 10.9 mW at ff_hot.
 
 ## Pins
 
