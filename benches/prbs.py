@@ -174,9 +174,10 @@ def prbs_run(common, folder, bits, levels, choice, delay, mean, start=5e-9):
 def decision_margin(common, folder, supply, bits, worst, side, choice, delay, mean, swing, reach):
     """Photocurrent offset (A) at which one of the last bits of a worst pattern errs.
 
-    The pattern is the worst bit with HISTORY bits ahead of it and one after, and the offset is
-    added to every bit, so that the slow offset loop does not see it. side is the sign of the
-    offset that pushes the worst bit toward the threshold; an offset of reach must make it err.
+    The pattern is the worst bit with HISTORY bits ahead of it and one after. The offset is added to
+    every bit, after the operating point at the mean, and the offset loop is far too slow to take it
+    out within the run. side is the sign of the offset that pushes the worst bit toward the
+    threshold; an offset of reach must make it err.
     """
     pattern = bits[worst - HISTORY:worst + 2]
     runs = iter(range(100))
