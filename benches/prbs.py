@@ -219,7 +219,12 @@ def main():
     model_eye = gain * choice.eye
 
     sensitivity, sensitivity_code = ber.sensitivity(unit, choice.pre, weights, offset, sigma, BER)
+    if sensitivity is None:
+        raise spice.SimulationError("no input up to 1 mA pp reaches a BER of %g" % BER)
     lowest, highest = ber.served(unit, choice.pre, weights, choice.code, offset, sigma, BER)
+    if lowest is None:
+        raise spice.SimulationError("tap code %d reaches a BER of %g at no input up to 1 mA pp"
+                                    % (choice.code, BER))
 
     # transistor pulse, as a cross-check of the model's cursors
     tp, pp = pulse_response(common, folder, swing, mean)
@@ -292,12 +297,8 @@ def main():
         print("margin_zero_mv = %.4g" % (margins[0] * measured_zt * 1e3))
         print("margin_eye_mv = %.4g" % ((margins[1] + margins[0]) * measured_zt * 1e3))
     print("snr_db = %.4g" % ber.snr_db(choice.eye, sigma))
-    if sensitivity is None:
-        raise spice.SimulationError("no input up to 1 mA pp reaches a BER of %g" % BER)
     print("sensitivity_uapp = %.4g" % (sensitivity * 1e6))
     print("sensitivity_code = %d" % sensitivity_code)
-    if lowest is None:
-        raise spice.SimulationError("tap code %d reaches a BER of %g at no input up to 1 mA pp" % (code, BER))
     print("code_lowest_uapp = %.4g" % (lowest * 1e6))
     if highest is not None:
         print("code_highest_uapp = %.4g" % (highest * 1e6))

@@ -160,12 +160,10 @@ def prbs_eye(spec, out, run):
 
 def ber_curve(spec, out, run):
     folder = spec / "prbs" / "tt"
-    found = figures(folder / "command.log")
-    chain, _, _ = chain_of(folder)
+    found, _, _, t, p, _, _ = tt_model(spec)
     weights = np.array([figures(folder / "taps" / "run.log")["tap_w%02d_mv" % code] for code in range(32)]) * 1e-3
     sigma = found["model_noise_mv"] * 1e-3
     offset = found["slicer_offset_mv"] * 1e-3
-    t, p = chain.pulse(UI, bench.EDGE, 3 * UI, 16 * UI)
     unit = pda.cursors(t, p, UI, found["phase_ps"] * 1e-12)
     amplitudes = np.geomspace(0.5e-6, 30e-6, 300)
     margins = ber.margins(amplitudes, unit, 2, weights, offset, sigma)

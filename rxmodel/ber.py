@@ -55,13 +55,12 @@ def sensitivity(h, pre, weights, offset, sigma, ber=1e-12, low=1e-8, high=1e-3, 
     the grid reaches it.
     """
     amplitudes = np.geomspace(low, high, points)
-    reached = margins(amplitudes, h, pre, weights, offset, sigma) >= q_for_ber(ber)
-    rows = np.nonzero(reached.any(axis=1))[0]
+    table = margins(amplitudes, h, pre, weights, offset, sigma)
+    rows = np.nonzero((table >= q_for_ber(ber)).any(axis=1))[0]
     if rows.size == 0:
         return None, None
     first = rows[0]
-    code = int(np.argmax(margins(amplitudes[first:first + 1], h, pre, weights, offset, sigma)[0]))
-    return float(amplitudes[first]), code
+    return float(amplitudes[first]), int(np.argmax(table[first]))
 
 
 def served(h, pre, weights, code, offset, sigma, ber=1e-12, low=1e-8, high=1e-3, points=4000):
