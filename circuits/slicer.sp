@@ -5,7 +5,7 @@
 * The summer outputs sit about 0.2 V below vddd. A strong tail let dp and dn collapse before
 * the input pair had any gain, and the regenerative pair's mismatch then set the offset, so
 * the tail is kept small at some cost in speed.
-xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um gave twice the offset, 4 um was 30 ps slower at ss_hot
+xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the offset with regular latch devices; with LVT ones 18 ps off the loop at ss_hot
 
 * input pair
 xinputp dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4.8 um2, twice the length for the offset
@@ -19,10 +19,12 @@ xinputn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32
 * at ss_cold. The kick that remains, from the pair alone, is printed by the kick bench.
 
 * regenerative pair
-xnlatchs outs outr dp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the losing output slews through it; 4 um was 22 ps slower at ss_hot, drawn
-xnlatchr outr outs dn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xnlatchs
-xplatchs outs outr vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider was slower, more load than gain
-xplatchr outr outs vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xplatchs
+* Low-threshold devices, because at ss_cold the outputs stall near 1 V, where a regular NMOS has
+* 0.2 V of overdrive and a regular PMOS almost none. The LVT PMOS needs l = 0.35 um.
+xnlatchs outs outr dp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the losing output slews through it
+xnlatchr outr outs dn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror of xnlatchs
+xplatchs outs outr vddd vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider was slower, more load than gain
+xplatchr outr outs vddd vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xplatchs
 
 * precharge
 * ck is low for only about 200 ps at ss_cold. At 3 and 4 um the drawn cell began the next evaluation
@@ -33,27 +35,33 @@ xprechr outr ck vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=
 xprechdp dp ck vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dp within 20 mV of dn at the next edge at ss_cold
 xprechdn dn ck vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of xprechdp
 xeqd dp ck dn vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dp and dn rise together, so the precharge kick is common mode
-xeqo outs ck outr vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same for outs and outr
+xeqo outs ck outr vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at 1 um the last decision's loser was still 160 mV low at the next edge, ss_cold
 
 * first buffers
-* The winning side of the regenerative pair dips to about 1 V before it recovers, so the first
-* inverters must switch below that dip and never pass it on to the latch. A 3 um PMOS put the
-* threshold so low at ss_cold that sn rose 180 ps after outs crossed half the supply.
-xsinv1p sn outs vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ against xsinv1n, a threshold near 0.9 V; 35 ps off the loop at ss_cold, drawn
-xsinv1n sn outs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ see xsinv1p
-xrinv1p rn outr vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsinv1p
-xrinv1n rn outr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xsinv1n
+* The winning output dips to about 0.9 V before it recovers at the fast corners, and further for a
+* small input. The LVT PMOS puts the threshold high, so the losing output is seen early at the slow
+* corners, and the interlock below keeps the winner's dip from firing its own side as well.
+xsinv1p sn outs vddd vddd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT, so sn rises as outs passes 0.8 V at ss_cold, not 0.4 V
+xsinv1n sn outs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see xsinv1p
+xrinv1p rn outr vddd vddd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsinv1p
+xrinv1n rn outr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xsinv1n
 
-* output gates, sb = nand(ck, sn)
+* output gates, sb = nand(ck, sn, rb), rb = nand(ck, rn, sb)
 * sb and rb are pulled high as soon as ck falls rather than when outs and outr recover, so
 * the coupling of their rising edges into the latch is over well before the next sample.
+* Each gate takes the other's output, so the first to fall holds the other high. Without the
+* interlock a 1 mV input at ff_hot fired both, and the latch sat at 0.3 V until ck fell.
 xsckp sb ck vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sb within 10 mV of the rail by the next edge at ss_hot
 xsinv2p sb sn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds sb high during evaluation
-xsinv2n sb sn xsb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sn arrives last, so it sits next to sb
-xsckn xsb ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack as strong as one 3 um NMOS
+xslockp sb rb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sb high once rb has fallen
+xsinv2n sb sn xsl vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ sn arrives last, so it sits next to sb
+xslockn xsl rb xsb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ three in series, as strong as one 3 um NMOS
+xsckn xsb ck vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ see xslockn
 xrckp rb ck vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xsckp
 xrinv2p rb rn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xsinv2p
-xrinv2n rb rn xrb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsinv2n
-xrckn xrb ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsckn
+xrlockp rb sb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xslockp
+xrinv2n rb rn xrl vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mirror of xsinv2n
+xrlockn xrl sb xrb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mirror of xslockn
+xrckn xrb ck vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mirror of xsckn
 
 .ends slicer

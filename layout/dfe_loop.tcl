@@ -799,29 +799,31 @@ proc summer {axis y0} {
 # regenerative outputs and the inputs) change sides in metal4 crossovers beside the axis.
 
 proc slicer {axis y0} {
-    mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb sb rb outp outn \
-        s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x
+    mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb s_xsl s_xrl sb rb outp outn \
+        s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x rb~x sb~x
 
     set p {nfet_01v8 4 0.3 outp}
     set n {nfet_01v8 4 0.3 outn~x}
     set row0 [mirrored_devices [list \
-        {xsckn nfet_01v8 6 0.15 ck vss s_xsb} \
-        {xsinv2n nfet_01v8 6 0.15 s_sn s_xsb sb} \
+        {xsckn nfet_01v8 9 0.15 ck vss s_xsb} \
+        {xslockn nfet_01v8 9 0.15 rb~x s_xsb s_xsl} \
+        {xsinv2n nfet_01v8 9 0.15 s_sn s_xsl sb} \
         {xsl_dummy nfet_01v8 4 0.3 vss vss vss} \
         [list xinputp_1 {*}$p s_dp s_tail] [list xinputn_1 {*}$n s_tail s_dn~x] \
         [list xinputn_2 {*}$n s_dn~x s_tail] [list xinputp_2 {*}$p s_tail s_dp] \
-        {xnlatchs nfet_01v8 6 0.15 s_outr~x s_dp s_outs} \
-        {xsinv1n nfet_01v8 2 0.15 s_outs vss s_sn} \
-        {xtail nfet_01v8 3 0.15 ck s_tail vss}]]
+        {xnlatchs nfet_01v8_lvt 10 0.15 s_outr~x s_dp s_outs} \
+        {xsinv1n nfet_01v8 1 0.15 s_outs vss s_sn} \
+        {xtail nfet_01v8 6 0.15 ck s_tail vss}]]
     set row1 [mirrored_devices {
         {xsckp pfet_01v8 3 0.15 ck vddd sb}
         {xsinv2p pfet_01v8 1 0.15 s_sn sb vddd}
-        {xsinv1p pfet_01v8 6 0.15 s_outs vddd s_sn}
-        {xplatchs pfet_01v8 2 0.15 s_outr~x s_outs vddd}
+        {xslockp pfet_01v8 1 0.15 rb~x vddd sb}
+        {xsinv1p pfet_01v8_lvt 6 0.35 s_outs vddd s_sn}
+        {xplatchs pfet_01v8_lvt 2 0.35 s_outr~x s_outs vddd}
         {xprechs pfet_01v8 6 0.15 ck vddd s_outs}
         {xprechdp pfet_01v8 8 0.15 ck s_dp vddd}
         {xeqd pfet_01v8 1 0.15 ck s_dp s_dn~x}
-        {xeqo pfet_01v8 0.5 0.15 ck s_outs s_outr~x}
+        {xeqo pfet_01v8 2 0.15 ck s_outs s_outr~x}
     }]
 
     # risers of the slicer's own nets, by their pins; the column's supplies, ck, sb, rb and the inputs
@@ -833,6 +835,7 @@ proc slicer {axis y0} {
         s_outr~x {sl0.down sl1.down sl1.up}
         s_dn~x {sl0.up sl1.up}
         outn~x {sl0.down}
+        rb~x {sl0.down sl1.down}
     }
 
     set y [centred_row sl0 n $axis $y0 $row0]
@@ -849,6 +852,11 @@ proc slicer {axis y0} {
     set y2 [expr {$::track_y(sl0.down,outp) + 0.7}]
     link outp $y2 $::at(slicer,outp) $::at(slicer,outp~x)
     link outn [expr {$y2 + 1.4}] $::at(slicer,outn) $::at(slicer,outn~x)
+
+    # the interlock: each half's output gate takes the other half's output
+    set y3 [expr {$::track_y(sl1.down,rb~x) - 0.7}]
+    link rb $y3 $::at(slicer,rb~x) [expr {$axis + 9 * $::riser_pitch}]
+    link sb [expr {$y3 - 1.4}] $::at(slicer,sb~x) [expr {$axis - 9 * $::riser_pitch}]
     return $y
 }
 
@@ -925,7 +933,8 @@ proc clock_buffer {axis y0} {
     set y [mirrored_row ck0 n $axis $y0 {
         {xfirstn_1 nfet_01v8 4 0.15 clk vss ckb}
         {xfirstn_2 nfet_01v8 4 0.15 clk ckb vss}
-        {xsecondn nfet_01v8 5 0.15 ckb vss ck}
+        {xsecondn_1 nfet_01v8 5 0.15 ckb vss ck}
+        {xsecondn_2 nfet_01v8 5 0.15 ckb ck vss}
     }]
     set second {pfet_01v8 4 0.15 ckb}
     set y [mirrored_row ck1 p $axis $y [list \
