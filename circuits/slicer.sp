@@ -40,28 +40,25 @@ xeqo outs ck outr vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 * first buffers
 * The winning output dips to about 0.9 V before it recovers at the fast corners, and further for a
 * small input. The LVT PMOS puts the threshold high, so the losing output is seen early at the slow
-* corners, and the interlock below keeps the winner's dip from firing its own side as well.
+* corners. The cross-coupled pair on sn and rn lets the first of them to rise hold the other down:
+* without it a 1 mV input at ff_hot fired both, and the latch sat at 0.3 V until ck fell.
 xsinv1p sn outs vddd vddd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ LVT, so sn rises as outs passes 0.8 V at ss_cold, not 0.4 V
-xsinv1n sn outs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ see xsinv1p
+xsinv1n sn outs vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ see xsinv1p
 xrinv1p rn outr vddd vddd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsinv1p
-xrinv1n rn outr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xsinv1n
+xrinv1n rn outr vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xsinv1n
+xslock sn rn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um still let both fire at 1 mV; 10 ps at ss_hot
+xrlock rn sn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xslock
 
-* output gates, sb = nand(ck, sn, rb), rb = nand(ck, rn, sb)
+* output gates, sb = nand(ck, sn)
 * sb and rb are pulled high as soon as ck falls rather than when outs and outr recover, so
 * the coupling of their rising edges into the latch is over well before the next sample.
-* Each gate takes the other's output, so the first to fall holds the other high. Without the
-* interlock a 1 mV input at ff_hot fired both, and the latch sat at 0.3 V until ck fell.
-xsckp sb ck vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sb within 10 mV of the rail by the next edge at ss_hot
+xsckp sb ck vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ at 3 um sb was 0.8 V short of the rail at the next edge at ss_cold
 xsinv2p sb sn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds sb high during evaluation
-xslockp sb rb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sb high once rb has fallen
-xsinv2n sb sn xsl vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ sn arrives last, so it sits next to sb
-xslockn xsl rb xsb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ three in series, as strong as one 3 um NMOS
-xsckn xsb ck vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ see xslockn
-xrckp rb ck vddd vddd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror of xsckp
+xsinv2n sb sn xsb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sn arrives last, so it sits next to sb
+xsckn xsb ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack as strong as one 3 um NMOS
+xrckp rb ck vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsckp
 xrinv2p rb rn vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xsinv2p
-xrlockp rb sb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xslockp
-xrinv2n rb rn xrl vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mirror of xsinv2n
-xrlockn xrl sb xrb vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mirror of xslockn
-xrckn xrb ck vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ mirror of xsckn
+xrinv2n rb rn xrb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsinv2n
+xrckn xrb ck vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xsckn
 
 .ends slicer

@@ -799,25 +799,24 @@ proc summer {axis y0} {
 # regenerative outputs and the inputs) change sides in metal4 crossovers beside the axis.
 
 proc slicer {axis y0} {
-    mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb s_xsl s_xrl sb rb outp outn \
-        s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x rb~x sb~x
+    mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb sb rb outp outn \
+        s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x s_rn~x s_sn~x
 
     set p {nfet_01v8 4 0.3 outp}
     set n {nfet_01v8 4 0.3 outn~x}
     set row0 [mirrored_devices [list \
-        {xsckn nfet_01v8 9 0.15 ck vss s_xsb} \
-        {xslockn nfet_01v8 9 0.15 rb~x s_xsb s_xsl} \
-        {xsinv2n nfet_01v8 9 0.15 s_sn s_xsl sb} \
+        {xsckn nfet_01v8 6 0.15 ck vss s_xsb} \
+        {xsinv2n nfet_01v8 6 0.15 s_sn s_xsb sb} \
         {xsl_dummy nfet_01v8 4 0.3 vss vss vss} \
         [list xinputp_1 {*}$p s_dp s_tail] [list xinputn_1 {*}$n s_tail s_dn~x] \
         [list xinputn_2 {*}$n s_dn~x s_tail] [list xinputp_2 {*}$p s_tail s_dp] \
         {xnlatchs nfet_01v8_lvt 10 0.15 s_outr~x s_dp s_outs} \
-        {xsinv1n nfet_01v8 1 0.15 s_outs vss s_sn} \
+        {xsinv1n nfet_01v8 2 0.15 s_outs vss s_sn} \
+        {xslock nfet_01v8_lvt 2 0.15 s_rn~x vss s_sn} \
         {xtail nfet_01v8 6 0.15 ck s_tail vss}]]
     set row1 [mirrored_devices {
-        {xsckp pfet_01v8 3 0.15 ck vddd sb}
+        {xsckp pfet_01v8 6 0.15 ck vddd sb}
         {xsinv2p pfet_01v8 1 0.15 s_sn sb vddd}
-        {xslockp pfet_01v8 1 0.15 rb~x vddd sb}
         {xsinv1p pfet_01v8_lvt 6 0.35 s_outs vddd s_sn}
         {xplatchs pfet_01v8_lvt 2 0.35 s_outr~x s_outs vddd}
         {xprechs pfet_01v8 6 0.15 ck vddd s_outs}
@@ -835,7 +834,7 @@ proc slicer {axis y0} {
         s_outr~x {sl0.down sl1.down sl1.up}
         s_dn~x {sl0.up sl1.up}
         outn~x {sl0.down}
-        rb~x {sl0.down sl1.down}
+        s_rn~x {sl0.down}
     }
 
     set y [centred_row sl0 n $axis $y0 $row0]
@@ -853,10 +852,10 @@ proc slicer {axis y0} {
     link outp $y2 $::at(slicer,outp) $::at(slicer,outp~x)
     link outn [expr {$y2 + 1.4}] $::at(slicer,outn) $::at(slicer,outn~x)
 
-    # the interlock: each half's output gate takes the other half's output
-    set y3 [expr {$::track_y(sl1.down,rb~x) - 0.7}]
-    link rb $y3 $::at(slicer,rb~x) [expr {$axis + 9 * $::riser_pitch}]
-    link sb [expr {$y3 - 1.4}] $::at(slicer,sb~x) [expr {$axis - 9 * $::riser_pitch}]
+    # the interlock pair: each half's device takes the other half's first-inverter output
+    set y3 [expr {$::track_y(sl0.down,s_rn~x) - 0.7}]
+    link s_rn $y3 $::at(slicer,s_rn~x) $::at(slicer,s_rn)
+    link s_sn [expr {$y3 - 1.4}] $::at(slicer,s_sn~x) $::at(slicer,s_sn)
     return $y
 }
 
@@ -938,7 +937,8 @@ proc clock_buffer {axis y0} {
     }]
     set second {pfet_01v8 4 0.15 ckb}
     set y [mirrored_row ck1 p $axis $y [list \
-        {xfirstp pfet_01v8 4 0.15 clk vddd ckb} \
+        {xfirstp_1 pfet_01v8 4 0.15 clk vddd ckb} \
+        {xfirstp_2 pfet_01v8 4 0.15 clk ckb vddd} \
         [list xsecondp_1 {*}$second vddd ck] [list xsecondp_2 {*}$second ck vddd] \
         [list xsecondp_3 {*}$second vddd ck] [list xsecondp_4 {*}$second ck vddd] \
         [list xsecondp_5 {*}$second vddd ck] [list xsecondp_6 {*}$second ck vddd]]]
