@@ -848,7 +848,9 @@ proc slicer {axis y0} {
     foreach {net shift} {s_dp 0 s_outs 1.4 s_outr 2.8 s_dn 4.2} {
         link $net [expr {$y1 + $shift}] $::at(slicer,$net) $::at(slicer,${net}~x)
     }
-    set y2 [expr {$::track_y(sl0.down,outp) + 0.7}]
+    # The input crossovers sit under the gate tracks: above them the upper link took 0.05 fF more of
+    # ck than the lower one, a 7% dip of the slicer input at every clock edge.
+    set y2 [expr {$::track_y(sl0.down,outp) - 1.4}]
     link outp $y2 $::at(slicer,outp) $::at(slicer,outp~x)
     link outn [expr {$y2 + 1.4}] $::at(slicer,outn) $::at(slicer,outn~x)
 
@@ -873,8 +875,10 @@ proc tap_pair {axis y0} {
         {xnq nfet_01v8 1 0.15 q outn~x outn~x} \
         {xmq nfet_01v8 1 0.15 q outp tail_tap}]]
     # The crossovers run below the row's tracks, away from ck, whose track crosses the slicer just
-    # above: a link of one input beside ck and of the other far from it set 0.9 mV of offset.
-    set y1 [expr {$::track_y(tp0.up,outp) - 0.7}]
+    # above: a link of one input beside ck and of the other far from it set 0.9 mV of offset. At
+    # 0.7 um below the tracks they took 0.1 fF more of sb's fall on outp than on outn, a 2 mV dip on
+    # the slicer input as each 1 was decided; 2.1 um below they take 0.27 fF each.
+    set y1 [expr {$::track_y(tp0.up,outp) - 2.1}]
     link outn $y1 $::at(slicer,outn) $::at(tap,outn~x)
     link outp [expr {$y1 - 1.4}] $::at(slicer,outp) $::at(tap,outp~x)
     return $y
