@@ -470,3 +470,59 @@ and the slicer repeated the last decision against 100 mV of input. The precharge
 8 um, which balances the nodes within 20 mV at the next edge. With only those devices widened in the
 extracted netlist, the receiver's loop delay moved from 696 to 679 ps at ss_hot, its summer segment
 24 ps shorter.
+
+Slicer outputs stalling near 1 V at the slow corners
+----------------------------------------------------
+In the extracted loop at ss_cold both StrongARM outputs fell together to about 1.0 V and then parted
+slowly: the slicer took 375 ps with 10 mV, 437 ps with 5 mV (a regeneration time constant near 90 ps),
+and did not decide 1 mV before ck fell. At 1.0 V a regular NMOS of the regenerative pair has about
+0.2 V of overdrive, and a regular PMOS at a source-gate voltage of 0.9 V carries 5 uA where an LVT one of
+the same width at l = 0.35 um carries 38 uA. Widening the regular PMOS pair to 4 um changed nothing. The
+regenerative NMOS went to LVT (first 8, then 10 um), the regenerative PMOS to LVT at 2/0.35 um and the
+first inverters' PMOS to LVT at 6/0.35 um, which lifts their threshold so that the losing output is seen
+early, and the tail went from 6 to 12 um. With 10 mV at ss_cold the slicer segment came to 276 ps and
+the loop to 580 ps, and from 10 to 5 mV the time constant fell to about 35 ps (loop_delay runs of the
+edited extraction).
+
+Both sides of the slicer firing at a small input
+------------------------------------------------
+At ff_hot the winning output dips to about 0.9 V before it recovers, and further for a small input.
+With 1 or 2 mV at the slicer both first inverters passed their threshold, sb and rb fell together, and
+the latch sat with q and qb near 0.3 V until ck fell (the latch segment read 680 to 740 ps). The landed
+slicer did the same at 1 mV, with its lower inverter threshold. A third series device in each output
+gate, driven by the other gate's output, cured it but cost 25 ps at ss_hot, and its crossing wires took
+the drawn loop from 646 to 673 ps. A cross-coupled pair of 2/0.15 um LVT NMOS on sn and rn, so that the
+first to rise holds the other down, decides 1 and 2 mV cleanly at ff_hot (450 ps) for about 10 ps at
+ss_hot; a 1 um pair still let both fire at 1 mV.
+
+Last decision still present at the next edge
+--------------------------------------------
+With the clock running at ss_cold, the losing output of the last decision was 160 mV under the other
+and sb only at 0.9 V when the next clk edge arrived. The clock buffer's falling edge took about 200 ps,
+so ck was high for 530 ps of the 800 ps period and the precharge had about 270 ps. The buffer's first
+PMOS went from 8 to 16 um and its second NMOS from 10 to 20 um, the output equaliser from 1 to 4 um and
+the set and reset pull-ups from 3 to 6 um. At the next edge the outputs now differ by 0.7 mV and sb is
+at the rail, and the earlier precharge did not slow the loop (607 ps at ss_cold against 617 ps before).
+
+Slicer kick from unequal wiring
+-------------------------------
+After the slicer was resized, the kick bench read 9.7% at tt and 10.0% at ss_hot. In the extracted
+netlist ck reached outn 0.035 fF more than outp, a 1.8 mV dip as ck rose, and sb reached outp 0.1 fF
+more than outn, a 2 mV dip as each 1 was decided. Setting the sb coupling equal in the netlist brought
+ss_hot to 8.0%. The slicer's input crossovers moved under the gate tracks and the tap pair's crossovers
+1.4 um lower: ck now reaches the inputs within 0.024 fF and sb within 0.013 fF, and the kick reads 4.4
+to 8.0% at the five corners (kick bench design runs) and 11.1% at ff, high poly, 1.89 V, -40 C.
+
+Double-tail latch in place of the StrongARM
+-------------------------------------------
+A double-tail latch (an input stage with its own 4 um clocked tail and precharged drains, and a
+cross-coupled latch on a 48 um PMOS head driven from ck inverted, reset through NMOS driven by the input
+stage's drains) was tried in the extracted loop with the StrongARM's devices taken out and 15 fF of
+estimated wiring on each of its inner nodes. It decided 10 mV in 221 ps at ss_hot against the
+StrongARM's 336 ps (loop 513 against 646 ps), resolved 1 and 2 mV with exactly one of sb and rb falling
+at every corner tried, and reset within 3 mV by the next edge. Its offset was 4.9 mV sigma at the slicer
+input over 10 seeds at tt against 2.7 mV for the StrongARM on the same slicer-only bench, mostly from
+the latch stage, because the input stage hands over before it has much gain. Its input pair ends the
+evaluation in triode and draws charge from the summer outputs: the kick was 15 to 20% at ss_hot, ss_cold
+and ff_hot against 5 to 7%. Neutralising devices made the kick worse (23 to 39% at ff_hot) and a cascode
+on the pair cost 36 ps for 20 to 27%. The StrongARM stays; the latch was not drawn.
