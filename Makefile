@@ -47,7 +47,8 @@ unit:
 
 # the whole sign-off, as CI runs it; the pending list is printed whatever the verdict
 signoff: layout
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do start=$$(date +%s); $(SIGNOFF) run $$config || status=1; \
+	echo "$$config: wall time $$(( $$(date +%s) - start )) s"; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
