@@ -99,6 +99,34 @@ transistor eye that shows this: at tt the prbs bench adds a photocurrent offset 
 worst 0 of the PRBS7 run, with eight bits of their history, until a decision errs, and refers the
 offset to the slicer input through the DC transimpedance.
 
+How the loop delay and the smallest input are measured
+------------------------------------------------------
+
+The DFE loop delay runs from the clk pin edge, at half the supply, to the end of the tap step on the
+summer outputs, with 10 mV at the slicer input and tap code 16. The final value of the step is read at
+the next sampling instant, one clock period after the sampling ck edge, and the end point is the last
+entry into a band of 10% of the step around it. When ck falls, the slicer's precharge kicks the summer
+outputs by about as much as the band. If the output is already inside the band at that moment, the
+search ends there, because the kick is the slicer's kickback and not the tap settling. If it is not,
+the search runs on to the final value and the kick counts. The benches also print ``settled_ps``, the
+last entry with the kick always counted.
+
+Each delay bench times two cases. In the isolated case the latch starts at 0 from an initial condition
+and one clock edge is timed. In the running case the latch starts at 1, and a first edge 800 ps before
+the timed one decides 0 against about twice the tap weight, so the timed edge meets a slicer and latch
+left by a real decision (``running_delay_ps``). The first decision's tap step is still settling at the
+timed edge, so the drive of the running case is trimmed for 10 mV at the timed ck edge. The bench of
+the drawn cell alone (``loop_delay``) drives the cell through the post-amplifier, whose inputs both sit
+at the dummy TIA's reference, and biases it from the bias block, so the summer sees the receiver's
+common mode and currents at every corner.
+
+The smallest input that flips q (``min_input``) is found from a real opposite decision in the same way.
+At tap code 16 the first edge sees the input less the tap step (or plus it, for the other direction)
+and decides the other way, and the input at the tested edge 800 ps later is bisected to about 40 uV. A
+decision counts where q is past half the supply at the next clk pin edge. ``q_level_pct`` is the
+distance of q from its rail at that edge, as a share of the supply, for an input 0.1 mV past the
+threshold, the worse of the two directions.
+
 Results
 -------
 

@@ -470,3 +470,54 @@ and the slicer repeated the last decision against 100 mV of input. The precharge
 8 um, which balances the nodes within 20 mV at the next edge. With only those devices widened in the
 extracted netlist, the receiver's loop delay moved from 696 to 679 ps at ss_hot, its summer segment
 24 ps shorter.
+
+Loop delay end point and the running clock
+------------------------------------------
+The delay benches took the end point as the first crossing of 90% of the tap step, and each timed one
+clock edge from a latch state set by an initial condition. With the end point as the last entry into
+the band of 10% of the step, read against the value at the next sampling instant, the receiver's loop
+delay (``dfe_delay``, extracted loop) moved as below, and the drawn cell alone (``loop_delay``) within
+3 ps of it. At ss_cold the step is only about 60% done when ck falls, and the precharge kick then holds
+the summer output outside the band until about 810 ps. At the other corners the output is inside the
+band before ck falls. The kick alone keeps it outside the band until 690 to 810 ps at every corner
+(``settled_ps``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first crossing of 90%, ps
+     - last entry into the band, ps
+     - running clock, ps
+   * - tt
+     - 541
+     - 548
+     - 544
+   * - ss_hot
+     - 683
+     - 687
+     - 704
+   * - ss_cold
+     - 685
+     - 811
+     - no decision
+   * - ff_cold
+     - 390
+     - 390
+     - 387
+   * - ff_hot
+     - 448
+     - 452
+     - 447
+
+In the running case a first edge one UI earlier makes the opposite decision for real. At ss_cold the
+timed edge then decided 0 against 9.7 mV at its ck edge, in the receiver and in the cell alone, and
+the smallest input that flips q from such a decision (``min_input``) came to 12.5 mV in each direction,
+against 3.36 mV from an initial condition. At tt it is 0.88 mV up and 1.18 mV down, against 0.64 mV,
+and 0.1 mV past the down threshold q was still 16% of the supply from its rail at the next clk pin
+edge (``q_level_pct``). Over 10 mismatch seeds at ss_cold the isolated edge took 729 to 817 ps, and
+one seed did not decide 1 against 10 mV. The first-crossing column comes from design runs of the
+benches before this change, the others from design runs of the benches as they stand (``signoff sim``
+at each corner, nominal devices except the mismatch run). No fix has gone in yet. The slicer has to
+forget its decision in the clock's low phase and decide faster, and until it does these rows stand on
+the pending list.
