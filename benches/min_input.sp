@@ -68,6 +68,18 @@ let q_start = v(xrx.xdfe.q)[0]
 echo "min_input_q_down_start_v = $&q_start"
 let half = $supply / 2
 set half = $&half
+let tap_step = $zero_up - $zero_down
+let tap_step_mv = tap_step / 1m
+echo "min_input_tap_step_mv = $&tap_step_mv"
+
+* The first edge sees the tested input less the tap step, so the bracket stops 10 mV short of the
+* step to keep that decision a real one at every corner.
+let top_end = min(30m, tap_step - 10m)
+set top_end = $&top_end
+if $top_end lt 5m
+  echo "tap step of $&tap_step_mv mV leaves no room for a bracket"
+  quit 1
+end
 
 * Up is tested from q = 1: the first edge sees the input less the tap step and decides 0, so the
 * tested edge meets a real 0 decision, and the input there is the wanted one. Down is the mirror.
@@ -105,7 +117,7 @@ foreach side 1 -1
 
 * bracket, then bisection on the tested input
   set bottom = -10m
-  set top = 30m
+  set top = $top_end
   foreach end $top $bottom
     let drive = $trial_drive + ($side * $end - $trial) / $gain
     alterparam istep = $&drive
@@ -117,6 +129,11 @@ foreach side 1 -1
     meas tran at_sample find slicer_diff at=$&t_ck
     let t_read = t_clk + 800p
     meas tran q_read find v(xrx.xdfe.q) at=$&t_read
+    meas tran q_first find v(xrx.xdfe.q) at=$&t_clk
+    if $side * (q_first - $half) gt 0
+      echo "the first edge did not make the opposite decision, side $side"
+      quit 1
+    end
     let right = $side * (q_read - $half) gt 0
     if $end = $top
       if right = 0
@@ -144,6 +161,11 @@ foreach side 1 -1
     meas tran at_sample find slicer_diff at=$&t_ck
     let t_read = t_clk + 800p
     meas tran q_read find v(xrx.xdfe.q) at=$&t_read
+    meas tran q_first find v(xrx.xdfe.q) at=$&t_clk
+    if $side * (q_first - $half) gt 0
+      echo "the first edge did not make the opposite decision, side $side"
+      quit 1
+    end
     if $side * (q_read - $half) gt 0
       set top = $middle
       set top_input = $&at_sample

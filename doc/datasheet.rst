@@ -122,8 +122,9 @@ common mode and currents at every corner.
 
 The smallest input that flips q (``min_input``) is found from a real opposite decision in the same way.
 At tap code 16 the first edge sees the input less the tap step (or plus it, for the other direction)
-and decides the other way, and the input at the tested edge 800 ps later is bisected to about 40 uV. A
-decision counts where q is past half the supply at the next clk pin edge. ``q_level_pct`` is the
+and decides the other way, and the input at the tested edge 800 ps later is bisected to 40 uV or
+better. The bisection stays 10 mV short of the tap step, so the first decision always has at least
+10 mV. A decision counts where q is past half the supply at the next clk pin edge. ``q_level_pct`` is the
 distance of q from its rail at that edge, as a share of the supply, for an input 0.1 mV past the
 threshold, the worse of the two directions.
 
