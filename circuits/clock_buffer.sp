@@ -2,7 +2,7 @@
 .subckt clock_buffer clk ck vddd vss
 
 * first stage
-xfirstp ckb clk vddd vddd sky130_fd_pr__pfet_01v8 w=16 nf=2 l=0.15 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ ck falls 100 ps sooner than at 8 um, time the slicer's precharge needs at ss_cold
+xfirstp ckb clk vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um let ck fall before the tap step was done at ss_cold
 xfirstn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.15 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ skewed for a fast falling ckb, the sampling edge
 
 * second stage

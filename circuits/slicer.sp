@@ -8,8 +8,8 @@
 xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twice the offset with regular latch devices; with LVT ones 18 ps off the loop at ss_hot
 
 * input pair
-xinputp dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4.8 um2, twice the length for the offset
-xinputn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror of xinputp
+xinputp dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ l = 0.3 took the loop past 720 ps at ss_cold; see the offset row
+xinputn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror of xinputp
 
 * No kickback cancellation devices or neutralising devices on the inputs. Both were tried: devices
 * whose channels vanish as the pair's form, released through a resistor from ck, and cross-coupled
@@ -32,8 +32,8 @@ xplatchr outr outs vddd vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0
 * 100 mV of input.
 xprechs outs ck vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ also recharges dp through xnlatchs
 xprechr outr ck vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xprechs
-xprechdp dp ck vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ dp within 20 mV of dn at the next edge at ss_cold
-xprechdn dn ck vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror of xprechdp
+xprechdp dp ck vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 um kicked the summer outputs out of the tap step's 10% band at ss_cold
+xprechdn dn ck vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror of xprechdp
 xeqd dp ck dn vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dp and dn rise together, so the precharge kick is common mode
 xeqo outs ck outr vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at 1 um the last decision's loser was still 160 mV low at the next edge, ss_cold
 

@@ -425,8 +425,9 @@ proc row {name kind x0 ybot devices} {
     tap $name.tap $kind $x1 $x2 $tap_y $supply
     channel $name.down $shifted_down $first_gate -1
     set last [channel $name.up $shifted_up [expr {$base + $top + 0.35}] 1]
+    # the row's well reaches over every device's own well, so that no notch is left between them
     if {$kind eq "p"} {
-        rect nwell [expr {$x1 - 0.2}] [expr {$tap_y - 0.4}] [expr {$x2 + 0.2}] [expr {$base + $top + 0.2}]
+        rect nwell [expr {$x1 - 0.2}] [expr {$tap_y - 0.4}] [expr {$x2 + 0.2}] [expr {$base + $top + 0.6}]
     }
     set ::row_span($name) [list $x1 $x2 $ybot [expr {$last + 0.3}]]
     return [expr {$last + 0.45}]
@@ -802,8 +803,8 @@ proc slicer {axis y0} {
     mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb sb rb outp outn \
         s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x s_rn~x s_sn~x
 
-    set p {nfet_01v8 4 0.3 outp}
-    set n {nfet_01v8 4 0.3 outn~x}
+    set p {nfet_01v8 4 0.15 outp}
+    set n {nfet_01v8 4 0.15 outn~x}
     set row0 [mirrored_devices [list \
         {xsckn nfet_01v8 6 0.15 ck vss s_xsb} \
         {xsinv2n nfet_01v8 6 0.15 s_sn s_xsb sb} \
@@ -820,7 +821,7 @@ proc slicer {axis y0} {
         {xsinv1p pfet_01v8_lvt 6 0.35 s_outs vddd s_sn}
         {xplatchs pfet_01v8_lvt 2 0.35 s_outr~x s_outs vddd}
         {xprechs pfet_01v8 6 0.15 ck vddd s_outs}
-        {xprechdp pfet_01v8 8 0.15 ck s_dp vddd}
+        {xprechdp pfet_01v8 5 0.15 ck s_dp vddd}
         {xeqd pfet_01v8 1 0.15 ck s_dp s_dn~x}
         {xeqo pfet_01v8 2 0.15 ck s_outs s_outr~x}
     }]
@@ -941,8 +942,7 @@ proc clock_buffer {axis y0} {
     }]
     set second {pfet_01v8 4 0.15 ckb}
     set y [mirrored_row ck1 p $axis $y [list \
-        {xfirstp_1 pfet_01v8 4 0.15 clk vddd ckb} \
-        {xfirstp_2 pfet_01v8 4 0.15 clk ckb vddd} \
+        {xfirstp pfet_01v8 4 0.15 clk vddd ckb} \
         [list xsecondp_1 {*}$second vddd ck] [list xsecondp_2 {*}$second ck vddd] \
         [list xsecondp_3 {*}$second vddd ck] [list xsecondp_4 {*}$second ck vddd] \
         [list xsecondp_5 {*}$second vddd ck] [list xsecondp_6 {*}$second ck vddd]]]
