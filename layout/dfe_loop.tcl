@@ -814,7 +814,7 @@ proc slicer {axis y0} {
         {xnlatchs nfet_01v8_lvt 10 0.15 s_outr~x s_dp s_outs} \
         {xsinv1n nfet_01v8 2 0.15 s_outs vss s_sn} \
         {xslock nfet_01v8_lvt 2 0.15 s_rn~x vss s_sn} \
-        {xtail nfet_01v8 6 0.15 ck s_tail vss}]]
+        {xtail nfet_01v8 4.5 0.15 ck s_tail vss}]]
     set row1 [mirrored_devices {
         {xsckp pfet_01v8 6 0.15 ck vddd sb}
         {xsinv2p pfet_01v8 1 0.15 s_sn sb vddd}
