@@ -5,11 +5,11 @@
 * The summer outputs sit about 0.2 V below vddd. A strong tail let dp and dn collapse before
 * the input pair had any gain, and the regenerative pair's mismatch then set the offset, so
 * the tail is kept small at some cost in speed.
-xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12 um gave 5.4 mV of offset with the short pair, 9 um 3.9 mV
+xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12 um gave 5.4 mV of offset with a pair at l = 0.15, 9 um 3.9 mV
 
 * input pair
-xinputp dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ l = 0.3 took the loop past 720 ps at ss_cold; w = 24 kicked 14% at ff_cold
-xinputn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror of xinputp
+xinputp dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ l = 0.3 took the loop to 720 ps at ss_cold, l = 0.15 the offset to 5.1 mV
+xinputn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.18 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ mirror of xinputp
 
 * No kickback cancellation devices or neutralising devices on the inputs. Both were tried: devices
 * whose channels vanish as the pair's form, released through a resistor from ck, and cross-coupled

@@ -803,8 +803,8 @@ proc slicer {axis y0} {
     mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb sb rb outp outn \
         s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x s_rn~x s_sn~x
 
-    set p {nfet_01v8 4 0.15 outp}
-    set n {nfet_01v8 4 0.15 outn~x}
+    set p {nfet_01v8 4 0.18 outp}
+    set n {nfet_01v8 4 0.18 outn~x}
     set row0 [mirrored_devices [list \
         {xsckn nfet_01v8 6 0.15 ck vss s_xsb} \
         {xsinv2n nfet_01v8 6 0.15 s_sn s_xsb sb} \
