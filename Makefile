@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac noise tia_loop dfe_delay prbs
 CORNER ?= tt
 
-.PHONY: all bench test unit signoff pending layout layout-picture input-range datasheet
+.PHONY: all bench test unit signoff pending layout layout-picture input-range decision-margin datasheet
 
 all: bench
 
@@ -28,13 +28,19 @@ build/layout/dfe_loop.gds: layout/dfe_loop.tcl
 layout-picture: build/layout/dfe_loop.gds
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/dfe_loop_layout.png
 
-# PRBS7 at tt over the input range, each swing with the code that the model picks for it. A swing
-# with decision errors is a result to record, so the sweep goes on; a run that printed no figures
-# stops the table.
-SWINGS ?= 2e-6,4e-6,8e-6,20e-6,200e-6
+# PRBS7 at tt over the input range, each swing with the code that the model picks for it, and the
+# decision margin of its worst 1 and 0. A swing with decision errors is a result to record, so the
+# sweep goes on; a run that printed no figures stops the table. Each run uses two cores.
+SWINGS ?= 1e-6,2e-6,4e-6,8e-6,20e-6,200e-6
 input-range: layout
-	-$(SIGNOFF) sim signoff/rx.toml prbs --corner tt --at swing=$(SWINGS) -j 5
-	$(PYTHON) doc/input_range.py build/signoff/rx.sim.prbs/spec doc/input_range.csv --name "$(RUN_NAME)"
+	-$(SIGNOFF) sim signoff/rx.toml decision_margin --corner tt --at swing=$(SWINGS) -j 3
+	$(PYTHON) doc/input_range.py build/signoff/rx.sim.decision_margin/spec doc/input_range.csv --name "$(RUN_NAME)"
+
+# the decision margin at each corner, 20 uA pp, which CI's prbs bench leaves out for time
+MARGIN_CORNERS ?= tt
+decision-margin: layout
+	-$(SIGNOFF) sim signoff/rx.toml decision_margin --corner $(MARGIN_CORNERS) -j 3
+	$(PYTHON) doc/input_range.py build/signoff/rx.sim.decision_margin/spec doc/decision_margin.csv --name "$(RUN_NAME)"
 
 # the datasheet's plots, from a sign-off run's folder; RUN_NAME says which run it was
 RUN ?= build/signoff/rx

@@ -5,9 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from rxmodel import loop, spice  # noqa: E402
+import loop_gain as loop
+import ngspice as spice
 
 
 def main():

@@ -4,17 +4,17 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-
-from rxmodel import noise, spice  # noqa: E402
+import ngspice as spice
+import noise_shares
+import rawfile
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    totals = noise.read_ascii_raw(folder / "noise_totals.raw")
-    midband = noise.read_ascii_raw(folder / "midband.raw")
+    totals = rawfile.read_ascii_raw(folder / "noise_totals.raw")
+    midband = rawfile.read_ascii_raw(folder / "midband.raw")
     zt = abs(midband["v(xrx.xdfe.outp)"][0] - midband["v(xrx.xdfe.outn)"][0])
-    for block, value in sorted(noise.shares(totals).items(), key=lambda item: -item[1]):
+    for block, value in sorted(noise_shares.shares(totals).items(), key=lambda item: -item[1]):
         print("share_%s_na = %.4g" % (block, value / zt * 1e9))
 
 

@@ -5,10 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+import ngspice as spice
 
-from rxmodel import spice  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def main():

@@ -18,8 +18,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import prbs as bench  # noqa: E402
-from rxmodel import ber, frontend, pda, prbs, spice  # noqa: E402
+import bitstream as prbs  # noqa: E402
+import ngspice as spice  # noqa: E402
+import receiver_runs as bench  # noqa: E402
+from rxmodel import ber, frontend, pda  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 UI = bench.UI
@@ -307,7 +309,7 @@ def tables(spec, out, run):
              ("pulse_first_postcursor_mv", "first postcursor, transistors (mV)"),
              ("tap_code", "tap code"), ("tap_weight_mv", "tap weight (mV)"),
              ("model_eye_mv", "eye, model (mV)"), ("transistor_eye_mv", "eye, transistors (mV)"),
-             ("eye_error_pct", "eye difference (%)"), ("snr_db", "worst-case SNR (dB)"),
+             ("eye_error_pct", "eye difference (%)"), ("snr_wc_db", "worst-case SNR (dB)"),
              ("sensitivity_uapp", "sensitivity at 1e-12 (uA pp)"), ("code_lowest_uapp", "lowest input of the code (uA pp)")]
     logs = {corner: figures(spec / "prbs" / corner / "command.log") for corner in CORNERS}
     model = [[label] + ["%.4g" % spice.need(logs[corner], name)[0] for corner in CORNERS] for name, label in names]

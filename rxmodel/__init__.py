@@ -1,1 +1,1 @@
-"""Behavioural model and measurement code of the lublinkrx receive front end."""
+"""Behavioural model of the lublinkrx receive front end."""

@@ -3,9 +3,12 @@
 The cursors h (half the pulse response, per amp peak-to-peak of input) scale with the input
 amplitude, while a tap weight is fixed in volts, so the eye of code c at amplitude a is
     eye(a, c) = 2 * (a*h0 - |a*h1 - w_c| - a * sum(|h_k|, k < 0 or k > 1))
-The decision is taken against the slicer's offset, and Gaussian noise of sigma closes the rest:
+Before the noise, the decision takes an offset from the half eye (the trip point alone, or with
+the spread over mismatch and the decision window, see slicer.Decision), and Gaussian noise of
+sigma closes the rest:
     BER = Q(x) with x = (eye/2 - |offset|) / sigma
-The worst-case SNR of the tutorial's equation (10) is 20 log10((eye/2) / sigma).
+The worst-case SNR of the tutorial's equation (10) is 20 log10(eye / sigma), the full eye over the
+rms noise; half the eye over the noise, the Q of the worst bit, is 6 dB under it.
 """
 import numpy as np
 from scipy import special
@@ -24,19 +27,26 @@ def ber_for_q(q):
     return float(0.5 * special.erfc(np.asarray(q, dtype=float) / np.sqrt(2)))
 
 
-def snr_db(eye, sigma):
-    """Worst-case SNR of equation (10), from the full vertical eye and the rms noise."""
+def snr_wc_db(eye, sigma):
+    """Worst-case SNR of equation (10): the full vertical eye over the rms noise, in dB."""
     if sigma <= 0:
         raise ValueError("noise must be positive")
     if eye <= 0:
         return float("-inf")
-    return float(20 * np.log10(eye / 2 / sigma))
+    return float(20 * np.log10(eye / sigma))
+
+
+def half_eye_snr_db(eye, sigma):
+    """Half the vertical eye over the rms noise, in dB: the worst bit's Q with no offset, 6 dB under
+    equation (10)."""
+    return snr_wc_db(eye / 2, sigma)
 
 
 def margins(amplitudes, h, pre, weights, offset, sigma):
     """Decision margin in noise sigmas, (eye/2 - |offset|) / sigma, of every code at every amplitude.
 
-    amplitudes in A pp, h in V per A pp, weights in V. Returns an array [amplitude, code].
+    amplitudes in A pp, h in V per A pp, weights, offset and sigma in V. Returns an array
+    [amplitude, code].
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     weights = np.asarray(weights, dtype=float)

@@ -16,11 +16,13 @@ def test_q_of_one_in_a_trillion():
         ber.q_for_ber(0.7)
 
 
-def test_snr_of_equation_ten():
-    assert ber.snr_db(0.2, 0.01) == pytest.approx(20.0)
-    assert ber.snr_db(-0.1, 0.01) == float("-inf")
+def test_snr_of_equation_ten_is_the_full_eye_over_the_noise():
+    assert ber.snr_wc_db(0.2, 0.01) == pytest.approx(26.02, abs=0.01)
+    assert ber.half_eye_snr_db(0.2, 0.01) == pytest.approx(20.0)
+    assert ber.snr_wc_db(0.2, 0.01) - ber.half_eye_snr_db(0.2, 0.01) == pytest.approx(6.02, abs=0.01)
+    assert ber.snr_wc_db(-0.1, 0.01) == float("-inf")
     with pytest.raises(ValueError):
-        ber.snr_db(0.2, 0)
+        ber.snr_wc_db(0.2, 0)
 
 
 def test_sensitivity_without_tap_is_analytic():
@@ -66,3 +68,13 @@ def test_margins_refuse_bad_input():
         ber.margins([1e-6, -1e-6], H, PRE, [0.0], 0.0, 1e-3)
     with pytest.raises(ValueError):
         ber.margins([1e-6], H, PRE, [0.0], 0.0, 0.0)
+
+
+def test_a_decision_penalty_adds_to_the_trip_point():
+    sigma = 1e-3
+    penalty = 0.5e-3 + 3 * 4e-3 + 1.5e-3
+    found, code = ber.sensitivity(H, PRE, [0.0], penalty, sigma)
+    assert code == 0
+    assert found == pytest.approx((ber.q_for_ber(1e-12) * sigma + 14e-3) / (H[1] - H[2] - REST), rel=5e-3)
+    alone, _ = ber.sensitivity(H, PRE, [0.0], 0.5e-3, sigma)
+    assert found > 2 * alone

@@ -3,14 +3,14 @@ import os
 import numpy as np
 import pytest
 
-from rxmodel import spice
+import ngspice
 
 BOLTZMANN = 1.380649e-23
 
 
 def test_res_high_po_alone_gives_4kt_over_r(tmp_path):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    deck = "res_high_po noise\n" + spice.kit_header("tt", pdk_root) + """
+    deck = "res_high_po noise\n" + ngspice.kit_header("tt", pdk_root) + """
 iin 0 a dc 0 ac 1
 xr a 0 0 sky130_fd_pr__res_high_po w=0.35 l=7
 .control
@@ -25,8 +25,8 @@ echo "density = $&density"
 .endc
 .end
 """
-    found = spice.figures(spice.run(deck, tmp_path))
-    resistance, density = spice.need(found, "r_ohm", "density")
+    found = ngspice.figures(ngspice.run(deck, tmp_path))
+    resistance, density = ngspice.need(found, "r_ohm", "density")
     assert 5e3 < resistance < 9e3
     expected = np.sqrt(4 * BOLTZMANN * 300.15 * resistance)
     assert density == pytest.approx(expected, rel=0.03)

@@ -1,9 +1,9 @@
-"""Integrated noise of each generator, from an ngspice ASCII rawfile of the noise2 plot."""
+"""Reading an ngspice ASCII rawfile."""
 from pathlib import Path
 
 import numpy as np
 
-from .spice import SimulationError
+from ngspice import SimulationError
 
 
 def read_ascii_raw(path):
@@ -57,33 +57,3 @@ def bare(name):
     if len(name) > 3 and name[1] == "(" and name.endswith(")") and name[0] in "vi":
         return name[2:-1]
     return name
-
-
-def shares(totals, top="xrx"):
-    """Output noise (V rms) of each block under the top instance, by root-sum-square of its generators.
-
-    ngspice names a generator's total onoise_total.m.x1.m1 (MOS) or onoise_total_r.x1.r1 (resistor),
-    and its parts m1.id, m1.1overf or r1_thermal; a part is skipped where its generator is there.
-    The shares must add up, in power, to the total output noise within 5%.
-    """
-    totals = {bare(name): value for name, value in totals.items()}
-    if "onoise_total" not in totals:
-        raise SimulationError("no onoise_total among the vectors")
-    devices = {name[len("onoise_total") + 1:]: float(value[0]) for name, value in totals.items()
-               if name.startswith("onoise_total") and len(name) > len("onoise_total") + 1}
-    if not devices:
-        raise SimulationError("no noise generators among the vectors")
-    blocks = {}
-    for device, value in devices.items():
-        if any(separator in device and device.rsplit(separator, 1)[0] in devices for separator in "._"):
-            continue
-        parts = device.split(".")
-        block = "bench"
-        if top in parts and parts.index(top) + 1 < len(parts):
-            block = parts[parts.index(top) + 1].lstrip("x")
-        blocks[block] = blocks.get(block, 0.0) + value ** 2
-    total = float(totals["onoise_total"][0]) ** 2
-    if abs(sum(blocks.values()) - total) > 0.05 * total:
-        raise SimulationError("block shares (%.3g V2) do not add up to the total (%.3g V2)"
-                              % (sum(blocks.values()), total))
-    return {block: np.sqrt(power) for block, power in blocks.items()}

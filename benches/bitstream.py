@@ -1,4 +1,4 @@
-"""PRBS7 pattern and the measurements of a PRBS run: decisions, errors, eye."""
+"""PRBS7 pattern, photocurrent waveform, and what a run of it gives: decisions, errors, eye."""
 import numpy as np
 
 
@@ -85,26 +85,6 @@ def rising_zero_after(t, v, start):
     return float(t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 
-def flip_point(decide, early, late, steps):
-    """Bisection for the instant at which decide(t) turns from True (early) to False (late).
-
-    decide returns True, False, or None where the decision did not resolve; an unresolved
-    instant is taken as the flip point.
-    """
-    if decide(early) is not True or decide(late) is not False:
-        raise ValueError("the decision must be True at the early end and False at the late end")
-    for _ in range(steps):
-        middle = (early + late) / 2
-        decided = decide(middle)
-        if decided is None:
-            return middle
-        if decided:
-            early = middle
-        else:
-            late = middle
-    return (early + late) / 2
-
-
 def worst(values, sent, bit):
     """Index of the sent `bit` (1 or 0) whose sampled level lies closest to the threshold."""
     values = np.asarray(values, dtype=float)
@@ -115,20 +95,3 @@ def worst(values, sent, bit):
     if own.size == 0:
         raise ValueError("no %d among the sent bits" % bit)
     return int(own[np.argmin(values[own] if bit else -values[own])])
-
-
-def error_threshold(errs, reach, steps):
-    """Bisection for the smallest offset in (0, reach) at which errs(offset) turns True.
-
-    No error up to reach is a failed search, not a margin of reach.
-    """
-    low, high = 0.0, float(reach)
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if errs(middle):
-            high = middle
-        else:
-            low = middle
-    if high == reach:
-        raise ValueError("no error with up to %.3g of offset" % reach)
-    return (low + high) / 2

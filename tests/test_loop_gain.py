@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rxmodel import loop
+import loop_gain
 
 
 def two_pole_probe(f, gm, r_out, c_out, c_load, r_load):
@@ -24,7 +24,7 @@ def two_pole_probe(f, gm, r_out, c_out, c_load, r_load):
 def test_unilateral_two_pole_loop_gives_its_return_ratio():
     f = np.logspace(3, 11, 801)
     v_x, v_y, i_probe, true_gain = two_pole_probe(f, 10e-3, 10e3, 1e-12, 2e-12, 5e3)
-    gain = loop.loop_gain(v_x, v_y, i_probe)
+    gain = loop_gain.loop_gain(v_x, v_y, i_probe)
     assert np.allclose(gain, true_gain, rtol=1e-9)
 
 
@@ -32,7 +32,7 @@ def test_margin_of_a_known_two_pole_loop():
     f = np.logspace(3, 11, 4001)
     dc_gain, pole1, pole2 = 100.0, 1e6, 2e8
     gain = dc_gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))
-    crossing, phase_margin, dc_db = loop.margin(f, gain)
+    crossing, phase_margin, dc_db = loop_gain.margin(f, gain)
     w = 2 * np.pi * crossing
     assert abs(gain[np.argmin(abs(f - crossing))]) == pytest.approx(1, rel=0.02)
     expected = 180 - np.degrees(np.arctan(crossing / pole1) + np.arctan(crossing / pole2))
@@ -45,14 +45,14 @@ def test_margin_of_a_known_two_pole_loop():
 def test_margin_refuses_a_loop_that_never_crosses():
     f = np.logspace(3, 6, 10)
     with pytest.raises(ValueError):
-        loop.margin(f, 100 * np.ones(10))
+        loop_gain.margin(f, 100 * np.ones(10))
     with pytest.raises(ValueError):
-        loop.margin(f, 0.5 * np.ones(10))
+        loop_gain.margin(f, 0.5 * np.ones(10))
 
 
 def test_corner_of_a_single_pole():
     f = np.logspace(2, 8, 2001)
     response = 3 / (1 + 1j * f / 4e3)
-    assert loop.corner(f, response) == pytest.approx(4e3, rel=0.01)
+    assert loop_gain.corner(f, response) == pytest.approx(4e3, rel=0.01)
     with pytest.raises(ValueError):
-        loop.corner(f, np.ones(f.size))
+        loop_gain.corner(f, np.ones(f.size))

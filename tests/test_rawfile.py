@@ -1,8 +1,7 @@
-import numpy as np
 import pytest
 
-from rxmodel import noise
-from rxmodel.spice import SimulationError
+import rawfile
+from ngspice import SimulationError
 
 RAW = """Title: shares
 Date: today
@@ -37,35 +36,20 @@ def write(tmp_path, text):
     return path
 
 
-def test_shares_group_generators_by_block_and_skip_their_parts(tmp_path):
-    totals = noise.read_ascii_raw(write(tmp_path, RAW))
-    found = noise.shares(totals)
-    assert found["tia"] == pytest.approx(np.hypot(4e-4, 1e-3))
-    assert found["offset"] == pytest.approx(7e-4)
-    assert found["post"] == pytest.approx(3e-4)
-    assert set(found) == {"tia", "offset", "post"}
-
-
-def test_shares_that_do_not_add_up_fail(tmp_path):
-    totals = noise.read_ascii_raw(write(tmp_path, RAW.replace(" 0\t1.3e-03", " 0\t2.6e-03")))
-    with pytest.raises(SimulationError):
-        noise.shares(totals)
-
-
 def test_missing_or_garbled_rawfile_fails(tmp_path):
     with pytest.raises(SimulationError):
-        noise.read_ascii_raw(tmp_path / "none.raw")
+        rawfile.read_ascii_raw(tmp_path / "none.raw")
     with pytest.raises(SimulationError):
-        noise.read_ascii_raw(write(tmp_path, RAW.replace("\t9e-08\n", "")))
+        rawfile.read_ascii_raw(write(tmp_path, RAW.replace("\t9e-08\n", "")))
     with pytest.raises(SimulationError):
-        noise.read_ascii_raw(write(tmp_path, RAW.replace("\t3e-04", "\tthree")))
+        rawfile.read_ascii_raw(write(tmp_path, RAW.replace("\t3e-04", "\tthree")))
     with pytest.raises(SimulationError):
-        noise.read_ascii_raw(write(tmp_path, RAW.replace("No. Points: 1", "No. Points: x")))
+        rawfile.read_ascii_raw(write(tmp_path, RAW.replace("No. Points: 1", "No. Points: x")))
 
 
 def test_complex_rawfile_reads_pairs(tmp_path):
     text = ("Title: t\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 2\nNo. Points: 1\n"
             "Variables:\n\t0\tfrequency\tfrequency\n\t1\tv(out)\tvoltage\nValues:\n 0\t1e7,0\n\t0.5,-0.25\n")
-    table = noise.read_ascii_raw(write(tmp_path, text))
+    table = rawfile.read_ascii_raw(write(tmp_path, text))
     assert table["v(out)"][0] == pytest.approx(0.5 - 0.25j)
-    assert noise.bare("v(out)") == "out"
+    assert rawfile.bare("v(out)") == "out"
