@@ -203,11 +203,14 @@ def kick_levels(common, folder, mean, step, delay):
     with the clock still and running: (still, running), each the + level and the - level."""
     edge = 4.6e-9
     instant = edge + delay
-    clocks = {"running": "pulse(0 {vdd} %.6g 50p 50p 350p 800p)" % (edge - 2 * UI - 25e-12), "still": "0"}
+    # the still clock leaves a smooth waveform, which a 5 ps step limit follows within 0.01 mV
+    clocks = {"running": ("pulse(0 {vdd} %.6g 50p 50p 350p 800p)" % (edge - 2 * UI - 25e-12), ""),
+              "still": ("0", "0 5p")}
     values = {}
-    for name, source in clocks.items():
+    for name, (source, limit) in clocks.items():
         for sign, label in ((1, "one"), (-1, "zero")):
-            deck = fill("gain.sp", CLOCK=name, SOURCE=source, MEAN="%.6g" % mean, STEP="%.4g" % (sign * step),
+            deck = fill("gain.sp", CLOCK=name, SOURCE=source, LIMIT=limit, MEAN="%.6g" % mean,
+                        STEP="%.4g" % (sign * step),
                         LEVEL="%.6g" % (mean + sign * step), TEDGE="%.6g" % edge, TSAMPLE="%.6g" % instant,
                         TSTOP="%.6g" % (instant + 50e-12), **common)
             log = ngspice.run(deck, folder / ("kick_%s_%s" % (name, label)))

@@ -21,7 +21,7 @@ vt0 tap0 0 0
 .control
 set num_threads=1
 save xrx.xdfe.outp xrx.xdfe.outn
-tran 1p @TSTOP@
+tran 1p @TSTOP@ @LIMIT@
 let slicer_diff = v(xrx.xdfe.outp) - v(xrx.xdfe.outn)
 meas tran sampled find slicer_diff at=@TSAMPLE@
 echo "sampled_v = $&sampled"
