@@ -36,7 +36,8 @@ input-range: layout
 	-$(SIGNOFF) sim signoff/rx.toml decision_margin --corner tt --at swing=$(SWINGS) -j 3
 	$(PYTHON) doc/input_range.py build/signoff/rx.sim.decision_margin/spec doc/input_range.csv --name "$(RUN_NAME)"
 
-# the decision margin at each corner, 20 uA pp, which CI's prbs bench leaves out for time
+# PRBS7 at 20 uA pp with the decision margin of its worst 1 and 0, which CI's prbs bench leaves out
+# for time; MARGIN_CORNERS may list more corners, with commas between them
 MARGIN_CORNERS ?= tt
 decision-margin: layout
 	-$(SIGNOFF) sim signoff/rx.toml decision_margin --corner $(MARGIN_CORNERS) -j 3

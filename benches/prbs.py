@@ -81,10 +81,12 @@ def main():
         margins = {}
         if args.margin:
             reach = choice.eye / measured_zt
-            for side_sign, bit in ((-1, 1), (1, 0)):
-                worst = compared[bitstream.worst(sampled, bits[compared], bit)]
-                margins[bit] = runs.decision_margin(common, folder, supply, bits, worst, side_sign, choice, delay,
-                                                    mean, swing, reach)
+            worst = {bit: compared[bitstream.worst(sampled, bits[compared], bit)] for bit in (0, 1)}
+            zero = side.submit(runs.decision_margin, common, folder, supply, bits, worst[0], 1, choice, delay,
+                               mean, swing, reach)
+            margins[1] = runs.decision_margin(common, folder, supply, bits, worst[1], -1, choice, delay, mean,
+                                              swing, reach)
+            margins[0] = zero.result()
 
         # the slicer's share of the sensitivity
         summer_gain = chain.stages[-1].gain
@@ -160,10 +162,12 @@ def main():
     print("snr_wc_db = %.4g" % ber.snr_wc_db(choice.eye, sigma))
     print("half_eye_snr_db = %.4g" % ber.half_eye_snr_db(choice.eye, sigma))
 
-    # every term at the slicer input; the slicer's own noise is in none of them
+    # the sensitivity and its terms at the slicer input; the slicer's own noise is in none of them
     print("slicer_offset_mv = %.4g" % (trip_point * 1e3))
     print("offset_seeds = %d" % len(spread))
-    print("offset_sigma_mv = %.4g" % (offset_sigma * 1e3))
+    # the seeds' trip points at the summer input, as the offset row reads them
+    print("seed_offset_mean_mv = %.4g" % (np.mean(spread) * 1e3))
+    print("seed_offset_sigma_mv = %.4g" % (offset_sigma * 1e3))
     print("mismatch_3sigma_mv = %.4g" % (decision.mismatch() * 1e3))
     print("window_up_mv = %.4g" % (up * 1e3))
     print("window_down_mv = %.4g" % (down * 1e3))
