@@ -4,12 +4,12 @@ Design review
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete
 cases through it by hand: headroom, range, stability and start-up at the worst corner, the loop budgets
 and the run times. Nothing was simulated in the review. A second reading of the plan added the tap DAC
-case (row 9). Rows 10 onward come from a review of the first whole circuit, with every netlist and bench
+case (row 8a). Rows 9 to 14d come from a review of the first whole circuit, with every netlist and bench
 read, short runs at the five corners, 17 crossings of process, passives, supply and temperature, and two
 PRBS7 runs at crossings; their failing cases are as measured there. Each case is listed with its fix and
 the run that covers it.
 
-Figures in the last column of rows 10 onward come from the sign-off run of commit fecaca8 (``.ci/run``
+Figures in the last column of rows 9 to 14d come from the sign-off run of commit fecaca8 (``.ci/run``
 on a clean clone, 2026-12-20), unless they name another run.
 
 .. list-table::
@@ -75,7 +75,7 @@ on a clean clone, 2026-12-20), unless they name another run.
        so that the slicer samples at the model's phase.
      - ``prbs`` prints ``sample_delay_ps`` (from the clock source's edge) and both eyes at that instant;
        row ``model_eye_agreement``: 3.8% at tt in the sign-off run of commit fecaca8.
-   * - 9
+   * - 8a
      - A miswired or weak tap DAC passes every row: with the tap dead about 60 mV of eye remains at tt,
        so PRBS7 is still error-free; two swapped bits leave the model's code 19 working; a DAC at half
        current at ss_cold is not seen; and the model did not take the tap weight as an input.
@@ -86,7 +86,7 @@ on a clean clone, 2026-12-20), unless they name another run.
        the DAC's range.
      - ``tap_weight`` (rows ``tap_step_min``, ``tap_step_max``, ``tap_lsb``) and ``prbs``
        (row ``tap_range``) at every corner.
-   * - 10
+   * - 9
      - Slicer kickback at the sampling instant: as the 16/0.3 um input pair turns on it draws gate charge
        from the summer outputs, and the slicer-input difference dips 30 to 37% for about 40 ps at the
        sampling instant. In the tt PRBS7 run the eye was 272 mV 60 ps before the instant, 187 mV at it.
@@ -100,7 +100,7 @@ on a clean clone, 2026-12-20), unless they name another run.
        ``signoff/pending``. Row ``model_eye_agreement``: at tt the model's eye, its worst-case eye of
        198.2 mV times the sampling gain of 0.910 from its block run, is 180.4 mV against 173.8 mV on the
        transistors (3.8%); the decision margin reads 192 mV.
-   * - 11
+   * - 10
      - Decision lost when ck falls: sb = nand(ck, sn) withdraws set as ck falls, so at ss_hot 0.65 mV at
        the slicer left q unchanged and the previous bit repeated.
      - serious
@@ -110,7 +110,7 @@ on a clean clone, 2026-12-20), unless they name another run.
        the slow corners).
      - Row ``slicer_min_input`` at every corner: 0.64 mV (tt) to 3.36 mV (ss_cold) against 0.1 mV,
        unmet after three attempts and listed in ``signoff/pending``.
-   * - 12
+   * - 11
      - No supply rejection in band: vtia followed vdda at 0.355 V/V and the reference at 0.027, so vdda
        reached the slicer-input difference at 0.92 V/V at 1 MHz and 1.03 at 100 MHz (tt).
      - serious
@@ -119,7 +119,7 @@ on a clean clone, 2026-12-20), unless they name another run.
      - Row ``supply_rejection`` (``supply`` bench, largest gain from 1 to 300 MHz) at every corner:
        0.015 to 0.088 V/V. At the crossings it reaches 0.315 V/V (fs, high poly, 1.71 V, -40 C), unmet and
        listed in ``signoff/pending``.
-   * - 13
+   * - 12
      - DFE loop delay margin before drawing: inner nodes carried no wire load; loads 2.5 times the listed
        ones took ss_hot from 541 to 627 ps.
      - serious
@@ -130,20 +130,20 @@ on a clean clone, 2026-12-20), unless they name another run.
        (ss_cold); row ``dfe_loop_delay`` in the receiver: 390 to 685 ps. The same receiver bench on the
        schematic gives 223 to 424 ps (``signoff sim signoff/rx.toml dfe_delay --schematic``, same
        commit).
-   * - 14
+   * - 13
      - Bandwidth at crossings of poly and transistor corners: 571 to 669 MHz where low poly meets tt or
        ss transistors, 340 MHz at ff with high poly, 1.89 V, 85 C.
      - serious
      - The TIA inverter went to longer channels with longer loads, which hold its open-loop gain between
        5.5 and 6.1, and the feedback resistor became one 1.41 um strip.
      - ``signoff/crossings.toml``, the crossings that bound each figure: bandwidth 350 to 514 MHz.
-   * - 15
+   * - 14a
      - Summer resistors that Magic's res_high_po cannot draw: w = 4, and w = 8 at l = 0.5 um, mostly
        contact head.
      - moderate
      - Loads of two 1 kohm strips a side and degeneration of four 240 ohm strips, all 5.73 um wide.
      - LVS of the drawn cell in ``signoff/dfe_loop.toml``: 106 devices and 14 ports match.
-   * - 16
+   * - 14b
      - Ideal stand-ins in the DFE benches: B-sources for the bias block and an ideal source behind
        150 ohm for the TIA, and no clk wire.
      - moderate
@@ -152,14 +152,14 @@ on a clean clone, 2026-12-20), unless they name another run.
        and clock pins through real source impedances.
      - Rows ``dfe_loop_delay``, ``slicer_offset``, ``slicer_kick``, ``slicer_min_input`` and ``prbs``,
        and ``loop_delay`` of ``signoff/dfe_loop.toml``.
-   * - 17
+   * - 14c
      - Offset margin: 4.16 mV sigma over 30 seeds, upper 95% bound about 5.6 mV.
      - moderate
      - The slicer's tail kept small so that its pair has gain before the regenerative pair takes over,
        and the summer loads as wide 5.73 um strips (failure log: slicer offset at the higher input common
        mode). The figure is read with the drawn, extracted slicer.
      - Row ``slicer_offset``: 3.79 mV sigma over 30 seeds at tt.
-   * - 18
+   * - 14d
      - Offset-loop OTA tail 33 mV from triode at ff_hot.
      - moderate
      - Tail and mirror diode at 16/4 um.
