@@ -574,6 +574,31 @@ and 0.1 mV past the down threshold q was still 16% of the supply from its rail a
 edge (``q_level_pct``). Over 10 mismatch seeds at ss_cold the isolated edge took 729 to 817 ps, and
 one seed did not decide 1 against 10 mV. The first-crossing column comes from design runs of the
 benches before this change, the others from design runs of the benches as they stand (``signoff sim``
-at each corner, nominal devices except the mismatch run). No fix has gone in yet. The slicer has to
-forget its decision in the clock's low phase and decide faster, and until it does these rows stand on
-the pending list.
+at each corner, nominal devices except the mismatch run). These runs are of the slicer before its
+rework; the entries below give the figures after it.
+
+Precharge kick after the tap step
+---------------------------------
+With the end point as the last entry into the band, the reworked slicer first read 741 ps at ss_cold and
+695 ps at tt. Its faster ck fall (first clock stage at 16 um) started the precharge while the tap step
+was still 5 to 10 mV short of its final value, and the precharge pushed the summer output another 5 to
+8 mV in the step's direction, so the output left the band again for about 100 ps. About half of that
+push comes through the tap pair: with the tap off it was 3 mV. Wiring was not the cause, because with
+every coupling capacitor on outp and outn taken out of the netlist it was still 7.8 mV, and a
+pair-drain equaliser four times wider changed nothing. The first clock stage went back to 8 um, so ck
+falls about 75 ps later, the pair-drain precharge went from 8 to 5 um, which softens the push, and the
+input pair went to l = 0.18 um (next entry), which decides sooner. The drawn loop then took 683 ps at
+ss_cold and 676 ps at ss_hot (loop_delay runs), with the output inside the band before ck falls at every
+corner. Earlier precharge and in-band settling pull against each other here: with ck 100 ps later still,
+the ss corners lost their reset and the running case did not decide.
+
+Offset of a short input pair
+----------------------------
+At l = 0.3 um the slicer's pair took the loop to 719 ps at ss_cold with the later ck fall above. At
+l = 0.15 um it took 665 ps and kicked at most 8%, but the summer-plus-slicer offset rose to 5.42 mV
+sigma over the 30 seeds, and still 5.09 mV with the tail cut from 12 to 9 um. On the same draws a wider
+short pair helped the offset and hurt the kick (w = 24: 3.3 mV, 13.9% at ff_cold; w = 20: 3.4 mV and
+10.4 to 11.3%), and a longer one helped both (l = 0.22: 3.2 mV, 6.2%, but 704 ps at ss_cold). The pair is
+16/0.18 um with a 9 um tail: 3.5 mV on those draws, 4.21 mV on the drawn cell's own (the offset row's
+design run), 7.5% of kick at ff_cold and 683 ps. The sigma over 30 seeds moved by more than 1 mV between
+two draw orders of one design, so variants were compared on one set of draws.
