@@ -143,7 +143,8 @@ make test     # the unit tests and the whole sign-off, as CI runs them
 `signoff sim signoff/rx.toml BENCH --corner tt`.
 
 ```
-make input-range RUN_NAME='...'     # PRBS7 at tt from 2 to 200 uA pp, into doc/input_range.csv
+make input-range RUN_NAME='...'     # PRBS7 at tt from 1 to 200 uA pp, into doc/input_range.csv
+make decision-margin RUN_NAME='...' # the decision margin of the worst 1 and 0 at tt, into doc/decision_margin.csv
 make datasheet RUN_NAME='...'       # the datasheet's plots and tables from build/signoff/rx
 ```
 
@@ -163,9 +164,9 @@ in `signoff/pending`, which CI prints.
 | folder | content |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `dfe_loop.sp` and `rx_frontend.sp` wire them |
-| benches/ | ngspice decks for every row, the PRBS7 command bench and its deck templates |
+| benches/ | ngspice decks for every row, the PRBS7 command bench and its deck templates, and the benches' Python helpers (simulator runs, bit streams, searches, raw files) |
 | benches/blocks/ | design benches of single blocks |
-| rxmodel/ | the model (`frontend.py`, `pda.py`, `ber.py`) and the benches' measurement code (Python) |
+| rxmodel/ | the model alone (`frontend.py`, `pda.py`, `ber.py`, `slicer.py`) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | the DFE loop's Magic script and the layout picture's generator |
 | tests/ | unit tests; planted faults in tests/faults/ |
