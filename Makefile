@@ -53,9 +53,15 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # the whole sign-off, as CI runs it; the pending list is printed whatever the verdict
+# The configurations run side by side, each into its own log, because the receiver's alone keeps
+# fewer than all the cores busy near its end; the logs are printed in turn once all have finished.
 signoff: layout
-	@status=0; for config in $(CONFIGS); do start=$$(date +%s); $(SIGNOFF) run $$config || status=1; \
-	echo "$$config: wall time $$(( $$(date +%s) - start )) s"; done; \
+	@mkdir -p build; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	( start=$$(date +%s); $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; \
+	echo $$? > build/$$name.signoff.status; \
+	echo "$$config: wall time $$(( $$(date +%s) - start )) s" >> build/$$name.signoff.log ) & done; wait; \
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); cat build/$$name.signoff.log; \
+	test "$$(cat build/$$name.signoff.status)" = 0 || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -36,6 +36,8 @@ vt0 tap0 0 0
 
 .control
 set num_threads=1
+* bisection steps on a bracket of up to 40 mV
+set steps = 10
 save clk vddd xrx.xdfe.ck xrx.xdfe.outp xrx.xdfe.outn xrx.xdfe.q
 
 * slicer input before the first edge, at two photocurrent steps with q = 0 and at one with q = 1
@@ -148,7 +150,7 @@ foreach side 1 -1
       end
     end
   end
-  repeat 10
+  repeat $steps
     let middle = ($bottom + $top) / 2
     set middle = $&middle
     let drive = $trial_drive + ($side * $middle - $trial) / $gain

@@ -112,9 +112,17 @@ def trip_point(common, folder, header=None):
     return ngspice.need(found, "offset_mv")[0] * 1e-3
 
 
-def decision_window(common, folder):
-    """Smallest slicer inputs that set a 1 after a 0 and a 0 after a 1 (V), from the min_input deck."""
-    found = ngspice.figures(ngspice.run(block_deck("min_input.sp", common), folder))
+def decision_window(common, folder, steps=6):
+    """Smallest slicer inputs that set a 1 after a 0 and a 0 after a 1 (V), from the min_input deck.
+
+    Six bisection steps place each edge to about 0.6 mV, which is enough for the sensitivity and
+    saves a third of the deck's runs against the min_input row's own ten.
+    """
+    deck = block_deck("min_input.sp", common)
+    if "set steps = 10\n" not in deck:
+        raise ngspice.SimulationError("the min_input deck no longer sets its bisection steps")
+    deck = deck.replace("set steps = 10\n", "set steps = %d\n" % steps)
+    found = ngspice.figures(ngspice.run(deck, folder))
     up, down = ngspice.need(found, "min_input_up_mv", "min_input_down_mv")
     return up * 1e-3, down * 1e-3
 
