@@ -8,7 +8,7 @@ front end is held to about a third of the baud rate, which buys transimpedance a
 and the DFE tap takes out the first postcursor that this leaves. The tap code is a static pin that the
 model of the receiver picks from the pulse response.
 
-Every figure here comes from the sign-off run of commit fecaca8 (``.ci/run`` on a clean clone,
+Every figure here comes from the sign-off run of commit @COMMIT@ (``.ci/run`` on a clean clone,
 2026-12-20) unless it names another run. In that run the DFE loop is simulated from its extraction
 (wiring capacitance, no wire resistance) and the other blocks from their schematics with estimated wire
 loads.
@@ -90,14 +90,19 @@ source's edge (``sample_delay_ps``). The clock is then placed so that this insta
 sampling phase, and the eye is the lowest 1 less the highest 0 of the slicer-input difference at that
 instant over the 127 compared bits.
 
+The step is 160 mV at the slicer input, converted through the measured transimpedance, whatever the
+swing, so that it is large against the slicer's decision window; the search brackets the instant and
+halves it in six or seven runs.
+
 At that instant the slicer's input pair is turning on and draws charge from the summer outputs, which
-shrinks the input difference for a few tens of ps. The model carries this as the slicer's sampling gain:
-the input difference at the sampling instant with the clock running, over the same with the clock
-still, for a static input at the level of the eye. The decision itself is taken on the whole signal, so
-the kick lowers the reading but not the margin. The decision margin is a second reading of the
-transistor eye that shows this: at tt the prbs bench adds a photocurrent offset to the worst 1 and the
-worst 0 of the PRBS7 run, with eight bits of their history, until a decision errs, and refers the
-offset to the slicer input through the DC transimpedance.
+shrinks the input difference for a few tens of ps. The kick is not a pure gain, so the prbs bench reads
+the sampled input with the clock running and with it still, for static inputs at plus and minus half the
+eye, and the model carries a gain and an offset (0.879 and 0.81 mV at tt). The decision itself is taken
+on the whole signal, so the kick lowers the reading but not the margin. The decision margin is a second
+reading of the transistor eye that shows this: the prbs bench, run as ``make decision-margin``, adds a
+photocurrent offset to the worst 1 and the worst 0 of the PRBS7 run, with eight bits of their history,
+until a decision errs, and refers the offset to the slicer input through the DC transimpedance. It is
+not part of the sign-off run.
 
 How the loop delay and the smallest input are measured
 ------------------------------------------------------
@@ -131,24 +136,27 @@ threshold, the worse of the two directions.
 Results
 -------
 
-Every row of the specification is met at the five corners. The model's eye is within 3.8% of the
-transistor eye at tt (2.4 to 10.1% at the other corners), and the stretch row, sensitivity at a BER of
-1e-12 from the model, is 1.66 to 2.40 uA pp against 8. Of the project's own rows, the smallest input that
-flips the latch in one clock period stays over its 0.1 mV target (0.64 mV at tt, 3.36 mV at ss_cold):
-inputs that close to the trip point regenerate too slowly at the slow corners, and three attempts at the
-slicer did not bring it down. It stands on the pending list with that figure. At the crossings of
-process, poly, supply and temperature in ``signoff/crossings.toml``, the vdda-to-slicer gain reaches
-0.315 V/V (fs, high poly, 1.71 V, -40 C) and the slicer's kick 12.1% (ff, high poly, 1.89 V, -40 C),
-both over their limits and also on the pending list.
+Every row of the specification is met at the five corners. The DFE loop takes 345 to 683 ps in the
+receiver (ss_cold), and 344 to 691 ps one UI after the opposite decision. The model's eye is within 2.1%
+of the transistor eye at tt (1.3 to 9.3% at the other corners), and the stretch row, sensitivity at a BER
+of 1e-12 from the model with the slicer's offset and window counted, is 5.8 to 8.6 uA pp against 8, so
+it is missed at ff_hot. Of the project's own rows, the smallest input that flips q one UI after the
+opposite decision stays over its 0.1 mV target (1.21 mV at tt, 3.46 mV at ss_cold), the level of q at
+the next edge for an input 0.1 mV past it misses at ff_hot (14.9% of the supply from its rail), and over
+10 mismatch seeds at ss_cold the loop takes 590 to 801 ps, with one seed whose offset is larger than the
+bench's 10 mV. All three stand on the pending list. At the crossings of process, poly, supply and
+temperature in ``signoff/crossings.toml``, the vdda-to-slicer gain reaches 0.315 V/V (fs, high poly,
+1.71 V, -40 C), the slicer's kick 11.1% (ff, high poly, 1.89 V, -40 C), the loop delay 770 ps (ss, low
+poly, 1.71 V, 85 C) and the smallest input 3.07 mV (ss, low poly, 1.71 V, -40 C), over their limits and
+also on the pending list.
 
 The drawn DFE loop has zero DRC errors in Magic and in the kit's KLayout deck, matches its schematic
-in LVS (106 devices, 14 ports), covers 7378 um2 and carries 716 fF of extracted wiring capacitance
-(wire resistance is not extracted). Its loop delay on its own (``signoff/dfe_loop.toml``) is 392 to
-687 ps.
+in LVS, covers @AREA@ um2 and carries @WIRE@ fF of extracted wiring capacitance (wire resistance is not
+extracted). Its loop delay on its own (``signoff/dfe_loop.toml``) is 345 to 683 ps, and 344 to 692 ps
+with the running clock.
 
-At tt the decision margin is 96 mV on each side, an eye of 192 mV as the slicer decides, against
-174 mV read at the sampling instant and 198 mV of linear worst-case eye from the model. The kick thus
-lowers the reading by 9% without costing decision margin. Power is 7.5 mW at tt and 10.9 mW at ff_hot.
+Power is 7.8 mW at tt and 11.3 mW at ff_hot. The decision margin was not read in this run (``make
+decision-margin``).
 
 The tables below are generated from that run's ``spec/values.csv`` and run folders. The last column
 of the first says what each figure comes from: transistors with the loop extracted, transistors on the
@@ -214,13 +222,23 @@ its equation (1) in the form of a midband transimpedance, a natural frequency, a
 right-half-plane zero. The post-amplifier and the summer are a gain and a pole each. The prbs bench fits
 these to its own .ac run of the receiver at the corner (10 MHz to 2.5 GHz), and takes the input-referred
 noise spectrum from a .noise run of the same netlist, the signed weight of every tap code from a DC run
-of the summer and DAC, the nominal trip point of the summer and slicer from a bisection on their
-decision, and the sampling gain from two transients. From these the model gives the pulse response at
+of the drawn loop's extraction with q and qb held at the rails, the nominal trip point of the summer and slicer from a bisection on their
+decision, and the sampling gain and offset from four transients. From these the model gives the pulse response at
 the slicer input, its cursors, the worst-case eye of peak distortion analysis with one tap (the
 tutorial's equation 13, the first postcursor left as the residue of the tap), the rms noise at the
 slicer input (1 MHz to 10 GHz, the tutorial's equation 14), the worst-case SNR of its equation (10),
 the tap code and sampling phase that give the widest eye, and the input at which the bit error ratio
-reaches 1e-12 (Q = 7.03 against the eye's half less the slicer's offset).
+reaches 1e-12 (Q = 7.03). The worst-case SNR is that of the equation (10), the whole eye over the rms
+noise (``snr_wc_db``, 44.1 dB at tt); ``half_eye_snr_db`` is 6 dB under it.
+
+The sensitivity counts the slicer as well as the noise. From the half eye it takes the nominal trip
+point, 3 sigma of the summer-plus-slicer offset over 10 fixed seeds at the corner, and half the
+decision window, the larger distance from the trip point to either edge found by the ``min_input``
+deck with the opposite decision made one UI earlier. At tt these are -0.38 mV, 3 x 4.27 mV at the summer
+input and 0.87 mV, 20.6 mV in all at the slicer. The slicer's own noise is left out, because ngspice has
+no periodic noise analysis. The figure is given for the best code at each amplitude (5.97 uA pp at tt,
+code 4) and for the pin code that the model picks at 20 uA pp (8.12 uA pp, code 14); with the trip point
+alone it would be 1.94 uA pp.
 
 The transistor pulse run, with the clock held still, is a cross-check of the model's cursors, and both
 are printed at each corner.
@@ -315,11 +333,15 @@ These were not run, and no figure here covers them:
 - Noise in the time domain. ngspice's devices are silent in a transient, so every noise figure is an
   estimate from .noise of the receiver with the clock stopped. The slicer's own noise, which only a
   periodic noise analysis would give, is not in it, and the PRBS7 runs have no noise.
-- Clock jitter, supply noise and mismatch in the PRBS7 runs. Mismatch enters the offset, residual offset
-  and tap DAC rows, and the BER plot's curve at a 3 sigma offset.
+- Clock jitter, supply noise and mismatch in the PRBS7 runs. Mismatch enters the offset, residual offset,
+  tap DAC and loop delay rows, the sensitivity (10 seeds at each corner), and the BER plot's curve at a
+  3 sigma offset.
 - Patterns longer than PRBS7 (one period of 127 bits after 20 bits of warm-up) and runs of identical
   digits beyond seven. The model leaves out the offset loop's high-pass, whose loop crosses unity near
   0.1 MHz.
 - PRBS7 at the crossings of process, poly, supply and temperature in ``signoff/crossings.toml``, and the
   input range at any corner but tt. The decision margin is taken at tt only.
-- Tap adaptation. The tap code is a static pin; sign-sign LMS adaptation is not part of this IP.
+- Tap adaptation and the slicer's offset trim. The tap code is a static pin; the adaptive mode that
+  adds sign-sign LMS and the trim is not built yet.
+- The ``tap_weight`` row bench holds the summer and DAC schematics at DC; the prbs bench's tap weights
+  come from the drawn loop.

@@ -165,3 +165,95 @@ on a clean clone, 2026-12-20), unless they name another run.
      - Tail and mirror diode at 16/4 um.
      - Row ``ota_tail_margin`` (``ac`` bench): 209 mV or more at the five corners, 107 mV at ff, high poly,
        1.89 V, 85 C in ``signoff/crossings.toml``.
+
+Review of the specification as built
+------------------------------------
+
+The receiver of the first datasheet was read block by block and bench by bench against the run folders
+of a clean-clone run, the model was checked against the optical receiver tutorial's Table I front end,
+and the short benches ran at 17 crossings of process, poly, supply and temperature, with PRBS7 at two of
+them. PRBS7 runs at the low end of the input range followed (rows 25 to 27). Rows 19 to 24 belong to the
+review of the adaptation plan and come with that mode. Figures in the last column come from the sign-off
+run named at the end of this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The 1e-12 sensitivity used only the nominal trip point. With the offset at 3 sigma and half the
+       decision window it was 5.5 to 7.2 uA pp instead of 1.66 to 2.40, and the pin code served only
+       from 7.5 to 9.1 uA pp.
+     - serious
+     - The model's margin subtracts the nominal trip point, 3 sigma of the summer-plus-slicer offset
+       over 10 seeds at the corner, and half the decision window from the ``min_input`` deck with the
+       opposite decision one UI earlier. The slicer's own noise is left out, and the bench says so.
+     - ``prbs`` at every corner prints each term and both figures: best code 5.8 to 8.6 uA pp (the
+       stretch row's 8 uA pp is missed at ff_hot), pin code 8.1 to 10.0 uA pp, against 1.6 to 2.4 uA pp
+       from the trip point alone; the terms add up to 20.6 to 21.9 mV at the slicer.
+   * - 16
+     - The DFE loop took 685 ps of 720 at ss_cold with one isolated edge, nominal devices and the first
+       crossing of 90% as its end point; the slicer took 375 to 405 ps against 230 budgeted.
+     - serious
+     - The slicer was reworked (LVT regenerative devices and first-inverter PMOS, a cross-coupled
+       interlock on the first inverters, a 16/0.18 um pair, larger reset devices) and redrawn. The
+       delay benches end at the last entry into the 10% band and add a running-clock case and 10
+       mismatch seeds at ss_cold.
+     - Rows ``dfe_loop_delay`` 345 to 683 ps and ``running_loop_delay`` 344 to 691 ps (ss_cold); the
+       cell alone ``loop_delay`` and ``running_loop_delay`` in ``signoff/dfe_loop.toml``. The 560 ps
+       design target is missed (README). Row ``dfe_loop_delay_mismatch`` stands unmet in
+       ``signoff/pending``: 590 to 801 ps over 9 seeds, and one seed's offset is larger than the 10 mV
+       input.
+   * - 17
+     - At ss, low poly, 1.71 V, -40 C a step to +4 mV at the slicer dipped to -1.5 mV at the sampling
+       instant and was decided 0, and the prbs bench found no sampling instant there.
+     - serious
+     - The reworked slicer, whose kick is 0.04 to 7.5% at the five corners, and a sampling-delay search
+       with a step large against the window.
+     - ``signoff/crossings.toml`` at that crossing: ``sample_delay`` finds the instant, and
+       ``slicer_min_input`` reads 3.07 mV, unmet and listed in ``signoff/pending``.
+   * - 18
+     - Moderate findings: the window's pending reason did not match its run; the cell-alone delay bench
+       drove its inputs 0.3 V low and biased from B-sources; the model was held to the transistors at tt
+       only; the tap weights came from schematics of a drawn block; the crossings file claimed its loop
+       delay was worst at the locked corners; the slicer's noise was in no figure; the worst-case SNR
+       was half-eye over sigma; two supply-gain crossings were not named; a CI run took 31 minutes.
+     - moderate
+     - The window's reason is restated from its own run. The cell-alone bench runs through the
+       post-amplifier at its operating point and the bias block. Row ``model_eye_agreement_corners``.
+       The prbs bench's tap weights come from the extraction (the ``tap_weight`` row bench still holds
+       the summer and DAC schematics). The crossings file gets the loop delay at ss, low poly, 1.71 V,
+       85 C. The slicer's noise is stated as left out. ``snr_wc_db`` follows the tutorial's equation
+       (10) and ``half_eye_snr_db`` is the old figure. The supply reason names 0.117 and 0.143 V/V.
+     - Row ``model_eye_agreement_corners``: 1.3 to 9.3%. The crossings loop delay reads 770 ps, unmet
+       and pending. The sign-off configurations run side by side and print their wall times; the CI
+       time is in the README.
+   * - 25
+     - With the clock running, a 1 after a 0 needed 1.7 mV above the static trip point at tt, and near
+       it dout was still between 1.0 and 1.4 V at the next edge; 25 errors in 1016 bits at 0.7 uA pp.
+     - serious
+     - The slicer forgets in the clock's low phase: a four times wider output equaliser, set and reset
+       pull-ups at 6 um and a faster falling ck, and the interlock, which keeps a small input from
+       firing both sides.
+     - ``min_input`` with the opposite decision made by an edge one UI earlier, both directions:
+       0.99 to 3.46 mV (12.5 mV at ss_cold before the rework), unmet against 0.1 mV and pending. Row
+       ``slicer_q_level``: q within 1.6% of its rail at the next edge at four corners, 14.9% at ff_hot,
+       pending.
+   * - 26
+     - The sampling gain ran from 0.91 at 20 uA pp to 1.47 at 0.7 uA pp, so the model's eye was 39% high
+       at 1 uA pp.
+     - moderate
+     - The prbs bench reads the sampled input with the clock running and still at plus and minus half
+       the eye, and the model carries a gain and an offset.
+     - ``prbs``: gain 0.866 to 0.890 and offset 0.74 to 0.97 mV over the five corners.
+   * - 27
+     - The sampling-delay search stepped the photocurrent by 7.5% of the swing and found nothing at
+       1 uA pp and below.
+     - moderate
+     - A step of 160 mV at the slicer input, through the measured transimpedance, whatever the swing.
+     - ``sample_delay`` in ``signoff/crossings.toml``; ``make input-range`` from 1 uA pp.
