@@ -175,14 +175,10 @@ def ber_curve(spec, out, run):
         ax.semilogy(amplitudes * 1e6, rate, label="tap code %d" % code)
     best = [ber.ber_for_q(x) if x > 0 else 0.5 for x in margins.max(axis=1)]
     ax.semilogy(amplitudes * 1e6, best, "k--", lw=0.8, label="best code at each input")
-    with open(spec / "values.csv") as handle:
-        spread = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "slicer_offset"]
-    if len(spread) != 1:
-        raise spice.SimulationError("spec/values.csv holds %d values of the row slicer_offset" % len(spread))
-    skewed = 3 * spread[0] * 1e-3 * found["summer_gain"]
-    worse = ber.margins(amplitudes, unit, 2, weights, skewed, sigma).max(axis=1)
+    penalty = found["decision_penalty_mv"] * 1e-3
+    worse = ber.margins(amplitudes, unit, 2, weights, penalty, sigma).max(axis=1)
     ax.semilogy(amplitudes * 1e6, [ber.ber_for_q(x) if x > 0 else 0.5 for x in worse], ":", color="0.3",
-                label="best code, offset at 3 sigma of mismatch (%.1f mV)" % (skewed * 1e3))
+                label="best code, trip point, 3 sigma of offset and half window (%.1f mV)" % (penalty * 1e3))
     ax.axhline(1e-12, color="0.3", lw=0.8, ls=":")
     ax.set_ylim(1e-16, 1)
     ax.set_xscale("log")
@@ -282,6 +278,12 @@ def tables(spec, out, run):
             found[(value["row"], value["where"])] = float(value["value"])
         else:
             notes.setdefault(value["row"], []).append((value["where"], value["value"]))
+    pending = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        parts = line.split(None, 1)
+        if len(parts) == 2 and parts[0].startswith("rx:spec:"):
+            unbuilt = parts[1].startswith("not built yet")
+            pending[parts[0].split(":")[2]] = "not built yet" if unbuilt else "no value, on the pending list"
     lines = []
     for row in rows:
         cells = ["``%s``" % row["name"], limit(row)]
@@ -289,6 +291,8 @@ def tables(spec, out, run):
             cells.append("%.4g" % found[(row["name"], corner)] if (row["name"], corner) in found else "")
         if not any(cells[2:]) and row["name"] in notes:
             cells[2] = note(notes[row["name"]])
+        if not any(cells[2:]) and row["name"] in pending:
+            cells[2] = pending[row["name"]]
         if not any(cells[2:]):
             raise spice.SimulationError("row %s has no value in spec/values.csv" % row["name"])
         cells += [row.get("unit", ""), source(row["figure"])]
@@ -302,7 +306,10 @@ def tables(spec, out, run):
              ("tia_f0_mhz", "TIA f0 (MHz)"), ("tia_q", "TIA Q"), ("postamp_gain", "post-amplifier gain"),
              ("postamp_pole_ghz", "post-amplifier pole (GHz)"), ("summer_gain", "summer gain"),
              ("summer_pole_ghz", "summer pole (GHz)"), ("model_noise_mv", "slicer-input noise (mV rms)"),
-             ("slicer_offset_mv", "slicer offset, nominal (mV)"), ("sampling_gain", "sampling gain"),
+             ("slicer_offset_mv", "slicer offset, nominal (mV)"),
+             ("seed_offset_sigma_mv", "offset sigma, 10 seeds, summer input (mV)"),
+             ("half_window_mv", "half decision window (mV)"), ("decision_penalty_mv", "slicer's share of the eye (mV)"),
+             ("sampling_gain", "sampling gain"), ("sampling_offset_mv", "sampling offset (mV)"),
              ("phase_ps", "sampling phase (ps)"), ("sample_delay_ps", "clock edge to sampling instant (ps)"),
              ("model_main_cursor_mv", "main cursor, model (mV)"), ("pulse_main_cursor_mv", "main cursor, transistors (mV)"),
              ("model_first_postcursor_mv", "first postcursor, model (mV)"),
@@ -310,7 +317,10 @@ def tables(spec, out, run):
              ("tap_code", "tap code"), ("tap_weight_mv", "tap weight (mV)"),
              ("model_eye_mv", "eye, model (mV)"), ("transistor_eye_mv", "eye, transistors (mV)"),
              ("eye_error_pct", "eye difference (%)"), ("snr_wc_db", "worst-case SNR (dB)"),
-             ("sensitivity_uapp", "sensitivity at 1e-12 (uA pp)"), ("code_lowest_uapp", "lowest input of the code (uA pp)")]
+             ("sensitivity_uapp", "sensitivity at 1e-12, best code (uA pp)"),
+             ("sensitivity_pin_uapp", "sensitivity at 1e-12, pin code (uA pp)"),
+             ("sensitivity_trip_only_uapp", "sensitivity, trip point alone (uA pp)"),
+             ("code_lowest_uapp", "lowest input of the code (uA pp)")]
     logs = {corner: figures(spec / "prbs" / corner / "command.log") for corner in CORNERS}
     model = [[label] + ["%.4g" % spice.need(logs[corner], name)[0] for corner in CORNERS] for name, label in names]
     text += [".. _model-figures:", "", "The model at each corner", "~~~~~~~~~~~~~~~~~~~~~~~~", "",
