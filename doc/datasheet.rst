@@ -8,7 +8,7 @@ front end is held to about a third of the baud rate, which buys transimpedance a
 and the DFE tap takes out the first postcursor that this leaves. The tap code is a static pin that the
 model of the receiver picks from the pulse response.
 
-Every figure here comes from the sign-off run of commit @COMMIT@ (``.ci/run`` on a clean clone,
+Every figure here comes from the sign-off run of commit 08542f1 (``.ci/run`` on a clean clone,
 2026-12-20) unless it names another run. In that run the DFE loop is simulated from its extraction
 (wiring capacitance, no wire resistance) and the other blocks from their schematics with estimated wire
 loads.
@@ -139,7 +139,7 @@ Results
 Every row of the specification is met at the five corners. The DFE loop takes 345 to 683 ps in the
 receiver (ss_cold), and 344 to 691 ps one UI after the opposite decision. The model's eye is within 2.1%
 of the transistor eye at tt (1.3 to 9.3% at the other corners), and the stretch row, sensitivity at a BER
-of 1e-12 from the model with the slicer's offset and window counted, is 5.8 to 8.6 uA pp against 8, so
+of 1e-12 from the model with the slicer's offset and window counted, is 5.9 to 8.6 uA pp against 8, so
 it is missed at ff_hot. Of the project's own rows, the smallest input that flips q one UI after the
 opposite decision stays over its 0.1 mV target (1.21 mV at tt, 3.46 mV at ss_cold), the level of q at
 the next edge for an input 0.1 mV past it misses at ff_hot (14.9% of the supply from its rail), and over
@@ -151,7 +151,7 @@ poly, 1.71 V, 85 C) and the smallest input 3.07 mV (ss, low poly, 1.71 V, -40 C)
 also on the pending list.
 
 The drawn DFE loop has zero DRC errors in Magic and in the kit's KLayout deck, matches its schematic
-in LVS, covers @AREA@ um2 and carries @WIRE@ fF of extracted wiring capacitance (wire resistance is not
+in LVS, covers 7474 um2 and carries 736 fF of extracted wiring capacitance (wire resistance is not
 extracted). Its loop delay on its own (``signoff/dfe_loop.toml``) is 345 to 683 ps, and 344 to 692 ps
 with the running clock.
 
@@ -235,9 +235,9 @@ The sensitivity counts the slicer as well as the noise. From the half eye it tak
 point, 3 sigma of the summer-plus-slicer offset over 10 fixed seeds at the corner, and half the
 decision window, the larger distance from the trip point to either edge found by the ``min_input``
 deck with the opposite decision made one UI earlier. At tt these are -0.38 mV, 3 x 4.27 mV at the summer
-input and 0.87 mV, 20.6 mV in all at the slicer. The slicer's own noise is left out, because ngspice has
-no periodic noise analysis. The figure is given for the best code at each amplitude (5.97 uA pp at tt,
-code 4) and for the pin code that the model picks at 20 uA pp (8.12 uA pp, code 14); with the trip point
+input and 0.99 mV, 20.7 mV in all at the slicer. The slicer's own noise is left out, because ngspice has
+no periodic noise analysis. The figure is given for the best code at each amplitude (6.00 uA pp at tt,
+code 4) and for the pin code that the model picks at 20 uA pp (8.14 uA pp, code 14); with the trip point
 alone it would be 1.94 uA pp.
 
 The transistor pulse run, with the clock held still, is a cross-check of the model's cursors, and both

@@ -174,7 +174,7 @@ of a clean-clone run, the model was checked against the optical receiver tutoria
 and the short benches ran at 17 crossings of process, poly, supply and temperature, with PRBS7 at two of
 them. PRBS7 runs at the low end of the input range followed (rows 25 to 27). Rows 19 to 24 belong to the
 review of the adaptation plan and come with that mode. Figures in the last column come from the sign-off
-run named at the end of this section.
+run of commit 08542f1 (``.ci/run`` on a clean clone, 2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -193,9 +193,9 @@ run named at the end of this section.
      - The model's margin subtracts the nominal trip point, 3 sigma of the summer-plus-slicer offset
        over 10 seeds at the corner, and half the decision window from the ``min_input`` deck with the
        opposite decision one UI earlier. The slicer's own noise is left out, and the bench says so.
-     - ``prbs`` at every corner prints each term and both figures: best code 5.8 to 8.6 uA pp (the
-       stretch row's 8 uA pp is missed at ff_hot), pin code 8.1 to 10.0 uA pp, against 1.6 to 2.4 uA pp
-       from the trip point alone; the terms add up to 20.6 to 21.9 mV at the slicer.
+     - ``prbs`` at every corner prints each term and both figures: best code 5.9 to 8.6 uA pp (the
+       stretch row's 8 uA pp is missed at ff_hot), pin code 8.1 to 10.1 uA pp, against 1.6 to 2.4 uA pp
+       from the trip point alone; the terms add up to 20.7 to 22.4 mV at the slicer.
    * - 16
      - The DFE loop took 685 ps of 720 at ss_cold with one isolated edge, nominal devices and the first
        crossing of 90% as its end point; the slicer took 375 to 405 ps against 230 budgeted.

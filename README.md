@@ -21,7 +21,7 @@ response.
 ## Results
 
 Every figure below comes from one run of `.ci/run` (the unit tests and `signoff run` of every
-configuration) on a clean clone of commit fecaca8 (2026-12-20), at the five corners of the
+configuration) on a clean clone of commit 08542f1 (2026-12-20), at the five corners of the
 specification. The DFE loop (summer, tap DAC, slicer, SR latch and clock buffer) is drawn, and every
 receiver bench that runs through it, the PRBS7 bench included, simulates its extraction (wiring
 capacitance); the TIA, dummy, post-amplifier, offset loop and bias are simulated from their schematics.
@@ -32,7 +32,7 @@ the model's figures and the plots.
 | row | limit | result | worst corner |
 |---|---|---|---|
 | transimpedance | at least 74 dBohm | 77.8 dBohm (77.8 to 83.0) | ff_hot |
-| bandwidth | 330 to 560 MHz | 375 MHz (375 to 495) | ss_hot |
+| bandwidth | 330 to 560 MHz | 375 MHz (375 to 496) | ss_hot |
 | input noise, estimate from .noise | at most 250 nA rms | 103 nA (72 to 103) | ff_hot |
 | PRBS7 errors, tap code from the model | 0 | 0 of 127 at every corner | all |
 | TIA loop phase margin | at least 55 deg | 84.8 deg (84.8 to 89.4) | ss_hot |
@@ -40,43 +40,64 @@ the model's figures and the plots.
 | offset loop phase margin | at least 55 deg | 78.4 deg (78.4 to 82.4) | ss_cold |
 | offset loop low-pass corner | at most 2 MHz | 439 Hz | ff_hot |
 | start-up | at most 50 us | 17.9 us (12.7 to 17.9) | ss_cold |
-| DFE loop delay, receiver, extracted loop | at most 720 ps | 685 ps (390 to 685) | ss_cold |
-| DFE loop delay, drawn cell alone, extracted | at most 720 ps | 687 ps (392 to 687) | ss_cold |
-| summer plus slicer offset | sigma at most 5 mV | 3.79 mV over 30 seeds | tt |
-| power | at most 15 mW at tt | 7.50 mW | tt |
-| model eye against transistors | at most 15% at tt | 3.8% (model 180.4 mV, transistors 173.8 mV) | tt |
-| sensitivity at 1e-12, model (stretch) | at most 8 uA pp | 2.40 uA pp (1.66 to 2.40) | ff_hot |
+| DFE loop delay, receiver, extracted loop | at most 720 ps | 683 ps (345 to 683) | ss_cold |
+| summer plus slicer offset | sigma at most 5 mV | 4.21 mV over 30 seeds | tt |
+| power | at most 15 mW at tt | 7.77 mW | tt |
+| model eye against transistors | at most 15% at tt | 2.1% (model 174.3 mV, transistors 170.7 mV) | tt |
+| sensitivity at 1e-12, model, best code (stretch) | at most 8 uA pp | 8.62 uA pp (5.86 to 8.62), missed at ff_hot | ff_hot |
 
 The project's own rows, from the same run:
 
 | row | limit | result | worst corner |
 |---|---|---|---|
-| slicer kick, static input, clock running | at most 10% | 7.6% (-2.5 to 7.6) | ff_cold |
-| smallest input that flips q | at most 0.1 mV | open: 3.36 mV (0.64 to 3.36) | ss_cold |
-| vdda to slicer input, 1 to 300 MHz | at most 0.1 V/V | 0.088 V/V (0.015 to 0.088) | ss_cold |
-| residual offset at the slicer, loop closed | within 15 mV, 3 sigma of 30 seeds | -9.3 to +7.6 mV | tt |
+| DFE loop delay, one UI after the opposite decision | at most 720 ps | 691 ps (344 to 691) | ss_cold |
+| DFE loop delay over 10 seeds at ss_cold | at most 720 ps | open: see pending (9 of 10 seeds 590 to 801 ps, one seed undecided) | ss_cold |
+| DFE loop delay, drawn cell alone, isolated edge and running clock | at most 720 ps | 683 ps isolated, 692 ps running (345 to 683) | ss_cold |
+| slicer kick, static input, clock running | at most 10% | 7.5% (0.0 to 7.5) | ff_cold |
+| smallest input that flips q, opposite decision one UI earlier | at most 0.1 mV | open: 3.46 mV (0.99 to 3.46) | ss_cold |
+| q at the next edge, 0.1 mV past that input | within 10% of its rail | open: 14.9% (0.02 to 14.88) | ff_hot |
+| model eye against transistors at every corner | at most 15% | 9.3% (1.3 to 9.3) | ss_cold |
+| vdda to slicer input, 1 to 300 MHz | at most 0.1 V/V | 0.088 V/V (0.014 to 0.088) | ss_cold |
+| residual offset at the slicer, loop closed | within 15 mV, 3 sigma of 30 seeds | -8.5 to +7.2 mV | tt |
 | offset-loop OTA tail, vds - vdsat | at least 50 mV | 209 mV (209 to 378) | ff_hot |
 | tap DAC step, nominal at each corner and 10 seeds at tt | 0.5 to 1.5 LSB | 0.91 to 1.03 nominal, 0.83 to 1.13 over seeds | |
 | tap LSB | 0.5 to 2 mV | 0.88 to 1.70 mV | |
-| tap step of a 1 decision at code 16, right sign | at least 10 mV | 28.2 mV (28.2 to 55.2) | ff_cold |
+| tap step of a 1 decision at code 16, right sign | at least 10 mV | 28.0 mV (28.0 to 58.7) | ff_cold |
 | model's tap code | within the DAC | 7 to 26 | ss_cold |
 
-The drawn DFE loop, from the same run: 7378 um2, zero DRC errors in Magic and in the kit's KLayout
-deck (density and antenna rules were not run), LVS match (106 devices, 14 ports), and 716 fF of extracted
-wiring capacitance; wire resistance is not extracted. Its delay against the schematic, the receiver's
-`dfe_delay` bench (clk pin to the summer output within 10% of its tap step):
+### The slicer
 
-| corner | schematic ps | extracted ps | clock buffer | slicer | latch | summer |
+The data slicer is a StrongARM whose regenerative pair and first-inverter PMOS are low-threshold
+devices: at ss_cold both outputs fall to about 1 V before they part, where a regular NMOS has 0.2 V of
+overdrive and a regular PMOS almost none. A cross-coupled pair on the first inverters' outputs lets
+only one side fire, even for a 1 mV input at ff_hot, where the winning output dips to 0.9 V. Its output
+equaliser, set and reset pull-ups and the clock buffer's falling edge reset it within a millivolt by
+the next edge, and its 16/0.18 um input pair and 9 um tail set the balance between offset, kick and
+speed (failure log). The loop delay is measured to the last entry of the summer output into a band of
+10% of the tap step around its value at the next sampling instant (datasheet).
+
+| corner | loop, receiver ps | loop, running clock ps | clock buffer | slicer | latch | summer |
 |---|---|---|---|---|---|---|
-| tt | 323 | 541 | 52 | 301 | 122 | 67 |
-| ss_hot | 424 | 683 | 63 | 405 | 149 | 67 |
-| ss_cold | 385 | 685 | 62 | 375 | 152 | 96 |
-| ff_cold | 223 | 390 | 40 | 205 | 95 | 49 |
-| ff_hot | 276 | 448 | 44 | 250 | 105 | 49 |
+| tt | 490 | 488 | 57 | 239 | 124 | 71 |
+| ss_hot | 676 | 677 | 70 | 331 | 153 | 122 |
+| ss_cold | 683 | 691 | 69 | 279 | 154 | 180 |
+| ff_cold | 345 | 344 | 45 | 159 | 96 | 45 |
+| ff_hot | 410 | 407 | 49 | 209 | 106 | 46 |
 
-The schematic column is `signoff sim signoff/rx.toml dfe_delay --schematic` on the same commit; the
-extracted column and its segments are from the sign-off run. Wiring adds about two thirds to the loop,
-most of it on the slicer's inner nodes and the summer outputs (failure log).
+The design target for the extracted loop was 560 ps at the worst corner, to leave room for the
+adaptive mode's error slicer, trim DAC and capture flops under 620 ps. It is missed: the best figure is
+683 ps at ss_cold (676 ps at ss_hot), against 685 ps before the rework with the old end point and about
+810 ps with the new one. Three recorded attempts (failure log): low-threshold regenerative devices and
+first inverters with a wider tail and latch pair (687 to 646 ps at ss_hot with the old end point); the
+interlock, the reset devices and balanced crossovers (625 ps at ss_hot, but 741 ps at ss_cold once the
+end point counted the precharge kick, which a shorter pair and a later ck fall then brought to 683 ps);
+and a double-tail latch in the extracted loop with estimated wiring (513 ps at ss_hot, but 4.9 mV of
+offset at the slicer and 15 to 20% of kick), not drawn. What remains is the tap step's settling inside
+the 10% band before ck falls at the slow corners.
+
+The drawn DFE loop, from the same run: 7474 um2, zero DRC errors in Magic and in the kit's KLayout deck
+(density and antenna rules were not run), LVS match, and 736 fF of extracted wiring capacitance; wire
+resistance is not extracted.
 
 ![DFE loop layout](doc/dfe_loop_layout.png)
 
@@ -86,40 +107,44 @@ builds from `layout/dfe_loop.tcl`.
 ### The model and the PRBS7 runs
 
 At each corner the prbs bench runs the blocks that the model needs (the receiver's .ac transfer and
-.noise spectrum, the tap weights, the slicer's trip point and its sampling gain under kick), and the
-model in `rxmodel/` gives the pulse response, the cursors, the peak-distortion eye, the worst-case SNR,
-the tap code, the sampling phase and the sensitivity. The transistors then run PRBS7 with that code and
-phase. The two eyes are read at the instant where the slicer decides (`doc/datasheet.rst`, where the
-eye is read).
+.noise spectrum, the tap weights of the drawn loop, the slicer's trip point, its offset over 10 seeds,
+its decision window and its sampling under kick), and the model in `rxmodel/` gives the pulse response,
+the cursors, the peak-distortion eye, the worst-case SNR, the tap code, the sampling phase and the
+sensitivity. The transistors then run PRBS7 with that code and phase. The two eyes are read at the
+instant where the slicer decides (`doc/datasheet.rst`, where the eye is read).
 
-| corner | tap code | first postcursor mV, model / transistors | eye mV, model / transistors | difference | sensitivity uA pp | power mW |
+| corner | tap code | first postcursor mV, model / transistors | eye mV, model / transistors | difference | sensitivity uA pp, best / pin code | power mW |
 |---|---|---|---|---|---|---|
-| tt | 14 | 18.1 / 17.9 | 180.4 / 173.8 | 3.8% | 1.94 | 7.50 |
-| ss_hot | 17 | 29.2 / 30.5 | 189.8 / 180.4 | 5.2% | 2.09 | 6.03 |
-| ss_cold | 26 | 28.1 / 29.8 | 190.1 / 172.7 | 10.1% | 1.66 | 4.71 |
-| ff_cold | 10 | 8.8 / 8.6 | 140.7 / 136.4 | 3.2% | 1.87 | 10.0 |
-| ff_hot | 7 | 9.8 / 9.6 | 122.9 / 120.0 | 2.4% | 2.40 | 10.9 |
+| tt | 14 | 18.1 / 17.9 | 174.3 / 170.7 | 2.1% | 6.00 / 8.14 | 7.77 |
+| ss_hot | 17 | 29.3 / 30.6 | 185.2 / 177.6 | 4.3% | 6.05 / 9.11 | 6.28 |
+| ss_cold | 26 | 28.1 / 29.9 | 183.7 / 168.0 | 9.3% | 5.86 / 8.78 | 4.92 |
+| ff_cold | 10 | 8.8 / 8.6 | 135.1 / 133.0 | 1.6% | 7.42 / 8.65 | 10.32 |
+| ff_hot | 7 | 9.8 / 9.6 | 118.6 / 117.1 | 1.3% | 8.62 / 10.08 | 11.26 |
 
-The transistor cursors come from a pulse run with the clock held still. The model's eye is its
-worst-case eye times the slicer's sampling gain (0.90 to 0.92), because the slicer's input pair draws
-charge from the summer outputs just as it samples. At tt the decision margin (an offset at the input
-until the worst 1 or the worst 0 of the run errs) is 96 mV on each side: 192 mV as the slicer decides.
+The sensitivity at 1e-12 takes from the half eye the nominal trip point, 3 sigma of the offset over 10
+seeds at the corner (3.4 to 5.1 mV at the summer input) and half the decision window, before the noise
+counts. Together they cost 20.7 to 22.4 mV at the slicer, so the best code needs 5.9 to 8.6 uA pp and the
+pin code 8.1 to 10.1 uA pp, where the trip point alone gave 1.6 to 2.4. The slicer's own noise is left
+out. The kick is carried as a gain (0.866 to 0.890) and an offset (0.74 to 0.97 mV) read at plus and
+minus half the eye. The worst-case SNR of the tutorial's equation (10) is 42.2 to 45.1 dB.
 
-The input range, at tt: PRBS7 at 2, 4, 8, 20 and 200 uA pp, each at a mean of half its swing and with
-the model's code for it, decided all 127 bits every time (`make input-range`, recorded in
-`doc/input_range.csv` from `signoff sim` on commit fecaca8). The model agrees with the transistor eye
-within 4.2% from 2 to 20 uA pp; at 200 uA pp the front end compresses and the linear model does not
-hold (datasheet, input range).
+The prbs bench's decision margin is now a make target (`make decision-margin`), and `make input-range`
+runs from 1 uA pp. @INRANGE@
 
 Crossings: `signoff/crossings.toml` holds the crossings of process, poly, supply and temperature that
-bound each figure, out of 65 runs of the front end's benches and 60 of the DFE loop's. In that run the
-bandwidth spans 350 to 514 MHz and the transimpedance 75.9 to 85.6 dBohm over them. Two rows are open there: the
-vdda-to-slicer gain reaches 0.315 V/V at fs, high poly, 1.71 V, -40 C, and the slicer kick 12.1% at ff,
-high poly, 1.89 V, -40 C.
+bound each figure. In that run the bandwidth spans 350 to 514 MHz and the transimpedance 75.9 to 85.6
+dBohm over them, and the sampling instant is found at ss, low poly, 1.71 V, -40 C (116 ps). Open there:
+the vdda-to-slicer gain (0.315 V/V at fs, high poly, 1.71 V, -40 C), the slicer kick (11.1% at ff, high
+poly, 1.89 V, -40 C), the loop delay at ss, low poly, 1.71 V, 85 C (770 ps, running clock 770 ps) and the
+smallest input that flips q at ss, low poly, 1.71 V, -40 C (3.07 mV).
 
 The TIA runs from vdda rather than through the planned PMOS current source, which did not fit 1.71 V
 at ss_cold, so its current follows the corner, and so does the post-amplifier's. Power stays under the
-limit at every corner, 10.9 mW at ff_hot.
+limit at every corner, 11.3 mW at ff_hot.
+
+The sign-off took 40 minutes (2391 s) in that run (configurations side by side on 8 cores), over the 30 minutes
+that the project aims at: the PRBS7 transient, the decision-window and offset-seed runs of the prbs bench
+at every corner, and the `min_input` and mismatch runs of the loop are most of it.
 
 ## Pins
 
