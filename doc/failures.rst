@@ -501,8 +501,10 @@ With the clock running at ss_cold, the losing output of the last decision was 16
 and sb only at 0.9 V when the next clk edge arrived. The clock buffer's falling edge took about 200 ps,
 so ck was high for 530 ps of the 800 ps period and the precharge had about 270 ps. The buffer's first
 PMOS went from 8 to 16 um and its second NMOS from 10 to 20 um, the output equaliser from 1 to 4 um and
-the set and reset pull-ups from 3 to 6 um. At the next edge the outputs now differ by 0.7 mV and sb is
+the set and reset pull-ups from 3 to 6 um. At the next edge the outputs then differed by 0.7 mV and sb was
 at the rail, and the earlier precharge did not slow the loop (607 ps at ss_cold against 617 ps before).
+The first stage later went back to 8 um, because the earlier precharge caught the tap step before its
+band (precharge kick after the tap step, below); the other devices stayed.
 
 Slicer kick from unequal wiring
 -------------------------------

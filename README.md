@@ -70,9 +70,9 @@ The project's own rows, from the same run:
 The data slicer is a StrongARM whose regenerative pair and first-inverter PMOS are low-threshold
 devices: at ss_cold both outputs fall to about 1 V before they part, where a regular NMOS has 0.2 V of
 overdrive and a regular PMOS almost none. A cross-coupled pair on the first inverters' outputs lets
-only one side fire, even for a 1 mV input at ff_hot, where the winning output dips to 0.9 V. Its output
-equaliser, set and reset pull-ups and the clock buffer's falling edge reset it within a millivolt by
-the next edge, and its 16/0.18 um input pair and 9 um tail set the balance between offset, kick and
+only one side fire, even for a 1 mV input at ff_hot, where the winning output dips to 0.9 V. Its wider output
+equaliser, set and reset pull-ups and clock fall reset it before the next edge, so a real opposite
+decision one UI earlier moves the loop delay by at most 8 ps (running-clock column), and its 16/0.18 um input pair and 9 um tail set the balance between offset, kick and
 speed (failure log). The loop delay is measured to the last entry of the summer output into a band of
 10% of the tap step around its value at the next sampling instant (datasheet).
 
