@@ -246,13 +246,14 @@ are printed at each corner.
 Input range
 -----------
 
-PRBS7 was run at tt at five swings from 2 to 200 uA pp, each at a mean of half its swing and with the
+PRBS7 was run at tt at six swings from 1 to 200 uA pp, each at a mean of half its swing and with the
 tap code that the model picks for it (``make input-range``, recorded in ``doc/input_range.csv`` from
-``signoff sim`` on commit fecaca8). Every run decided all 127 compared bits correctly.
+``signoff sim`` on commit eb89d11, whose circuits and benches are those of the sign-off run). The
+decision margin is the photocurrent offset at which the worst 1 or the worst 0 of the run errs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 8 8 12 12 10 14 12
+   :widths: 10 8 8 12 12 10 14 14
 
    * - Swing (uA pp)
      - Code
@@ -261,63 +262,62 @@ tap code that the model picks for it (``make input-range``, recorded in ``doc/in
      - Eye, model (mV)
      - Difference
      - Decision margin, 1 / 0 (uA)
-     - Lowest input of the code (uA pp)
+     - Sensitivity, best / pin code (uA pp)
+   * - 1
+     - 1
+     - 0
+     - 7.452
+     - 6.858
+     - 8.0%
+     - 0.277 / 0.397
+     - 6.02 / 7.96
    * - 2
      - 1
      - 0
-     - 18.3
-     - 18.9
-     - 3.0%
-     - 0.76 / 0.86
-     - 1.82
+     - 17.32
+     - 15.49
+     - 10.6%
+     - 0.765 / 0.863
+     - 5.98 / 8.24
    * - 4
      - 3
      - 0
-     - 35.7
-     - 37.2
-     - 4.2%
-     - 1.59 / 1.69
-     - 2.15
+     - 34.29
+     - 33.66
+     - 1.8%
+     - 1.59 / 1.59
+     - 6.04 / 8
    * - 8
      - 6
      - 0
-     - 71.2
-     - 73.5
-     - 3.3%
+     - 68.97
+     - 68.66
+     - 0.4%
      - 3.18 / 3.18
-     - 2.83
+     - 6.05 / 8.03
    * - 20
      - 14
      - 0
-     - 173.8
-     - 180.4
-     - 3.8%
+     - 170.7
+     - 174.3
+     - 2.1%
      - 7.98 / 7.98
-     - 4.66
+     - 6 / 8.14
    * - 200
      - 31
      - 0
-     - 577.6
-     - 1506
-     - 161%
-     - 92.2 / 51.7
-     - 8.70
+     - 583.8
+     - 1524
+     - 161.0%
+     - 92.3 / 51.8
+     - 6.14 / 8.43
 
-The decision margin is the photocurrent offset at which the worst 1 or the worst 0 of the run errs. At
-2 uA pp it is 0.76 and 0.86 uA, 9.2 and 10.4 mV at the slicer, against 1.18 mV of rms noise that the
-model finds there: about 7.8 sigma, which is why the model's sensitivity at a BER of 1e-12 (1.8 to
-2.0 uA pp over these runs) lies just under 2 uA pp.
-
-At 200 uA pp the front end compresses. The model, which is linear, asks for a tap of 159 mV, so it picks
-the DAC's top code (31, 40 mV), and its eye is three times the transistors'. The transistors still
-decide every bit, because the compressed pulse's first postcursor is only 1.7 mV. The model's figures do
-not hold there, and nothing was run between 20 and 200 uA pp to say where compression begins.
-
-The tap weight is absolute, so a code picked at one swing over-corrects a smaller one. The model gives
-the lowest input at which each code still reaches a BER of 1e-12 (last column): code 14, picked at
-20 uA pp, serves down to 4.7 uA pp. It finds no upper end, because the eye without a tap is open and a
-larger input only under-corrects. The transistors were run with each code at its own swing only; code
-14 was not run at 2 or 200 uA pp.
+Every run decided all 127 compared bits. From 1 to 20 uA pp the model's eye is within 11% of the
+transistors' (10.6% at 2 uA pp, where the kick's offset part matters most); at 200 uA pp the front end
+compresses and the linear model does not hold, as before. The sensitivity that the model gives at each
+swing, with the slicer's trip point, offset at 3 sigma and half window, stays at 6.0 to 6.1 uA pp for
+the best code and 8.0 to 8.4 uA pp for the pin code. At tt the decision margin is 96 mV on each side at
+20 uA pp, an eye of 192 mV as the slicer decides, against 171 mV read at the sampling instant.
 
 The offset loop sinks the mean photocurrent. Operating-point sweeps of the receiver (design runs on the
 circuit of commit fecaca8) hold the slicer input within 5.2 mV of zero at a 100 uA mean at every corner;
