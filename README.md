@@ -129,7 +129,9 @@ out. The kick is carried as a gain (0.866 to 0.890) and an offset (0.74 to 0.97 
 minus half the eye. The worst-case SNR of the tutorial's equation (10) is 42.2 to 45.1 dB.
 
 The prbs bench's decision margin is now a make target (`make decision-margin`), and `make input-range`
-runs from 1 uA pp. @INRANGE@
+runs from 1 uA pp: at tt, 1, 2, 4, 8, 20 and 200 uA pp each decided all 127 bits with the model's code
+for that swing, the model's eye within 11% of the transistors' up to 20 uA pp (`doc/input_range.csv`,
+recorded from `signoff sim` on commit eb89d11, whose circuits and benches are those of 08542f1).
 
 Crossings: `signoff/crossings.toml` holds the crossings of process, poly, supply and temperature that
 bound each figure. In that run the bandwidth spans 350 to 514 MHz and the transimpedance 75.9 to 85.6
