@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 import bitstream  # noqa: E402
 import ngspice  # noqa: E402
 import receiver_runs as runs  # noqa: E402
-from receiver_runs import COMPARED, EDGE, NOISE_BAND, SWING, UI, WARMUP  # noqa: E402
+from receiver_runs import COMPARED, NOISE_BAND, SWING, UI, WARMUP  # noqa: E402
 from rxmodel import ber, frontend, pda, slicer  # noqa: E402
 
 BER = 1e-12
@@ -45,14 +45,14 @@ def main():
                  for seed in range(1, SEEDS + 1)]
 
         # block runs and the model
-        weights = runs.tap_weights(common, folder, mean)
-        chain, fn, density, measured_zt = runs.front_end(common, folder, mean)
+        model = runs.receiver_model(common, folder, mean)
+        weights, chain, measured_zt = model.weights, model.chain, model.zt
+        fn, density = model.noise_f, model.noise_density
         sigma = frontend.output_noise(fn, density, chain.transfer, *NOISE_BAND)
         noise_row = frontend.output_noise(fn, density, chain.transfer, NOISE_BAND[0], 1.25e9) / chain.midband()
-        t, p = chain.pulse(UI, EDGE, 3 * UI, 16 * UI)
-        choice = pda.best(t, p * swing, UI, weights)
-        unit = pda.cursors(t, p, UI, choice.phase)
-        pin_code = pda.best(t, p * SWING, UI, weights).code
+        choice = model.best(swing)
+        unit = pda.cursors(model.t, model.pulse, UI, choice.phase)
+        pin_code = model.best(SWING).code
 
         # where the slicer samples, and what its kick leaves of the input there
         delay, delay_runs = runs.sampling_delay(common, folder, mean, measured_zt, runs.latency(chain))

@@ -1,4 +1,5 @@
 """Transistor runs of the receiver that the model and the PRBS7 benches need, at one corner."""
+import dataclasses
 import os
 import re
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy as np
 import bisection
 import bitstream
 import ngspice
-from rxmodel import frontend
+from rxmodel import frontend, pda
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "prbs"
@@ -22,15 +23,27 @@ NOISE_BAND = (1e6, 10e9)
 HISTORY = 8               # bits ahead of the worst one in the decision margin runs
 SAMPLE_STEP = 0.16        # V at the slicer input, from -80 to +80 mV, for the sampling-instant search
 SAMPLE_EDGE = 3.5e-9
+FRONT_END = ("bias", "tia", "tia_dummy", "postamp", "offset_loop")
 
 
 def corner_setup():
     """The sign-off's settings for a command bench, as the decks' common fields."""
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    if not netlist.read_text().strip():
+    return Path(os.environ["SIGNOFF_DIR"]), fields(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+def fields(header, netlist):
+    """The fields that every deck here takes from the corner.
+
+    The drawn cell's own configuration lists it alone, so the front-end blocks that its netlist lacks
+    come in from their schematics.
+    """
+    text = Path(netlist).read_text()
+    if not text.strip():
         raise ngspice.SimulationError("empty block netlist")
-    return Path(os.environ["SIGNOFF_DIR"]), {"HEADER": os.environ["SIGNOFF_HEADER"], "NETLIST": str(netlist),
-                                             "ROOT": str(ROOT)}
+    held = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+    missing = [cell for cell in FRONT_END if cell not in held]
+    return {"HEADER": str(header), "NETLIST": str(netlist), "ROOT": str(ROOT),
+            "SCHEMATICS": "\n".join(".include %s" % (ROOT / "circuits" / ("%s.sp" % cell)) for cell in missing)}
 
 
 def fill(name, **values):
@@ -125,6 +138,29 @@ def decision_window(common, folder, steps=6):
     found = ngspice.figures(ngspice.run(deck, folder))
     up, down = ngspice.need(found, "min_input_up_mv", "min_input_down_mv")
     return up * 1e-3, down * 1e-3
+
+
+@dataclasses.dataclass
+class Model:
+    weights: np.ndarray   # signed tap weight of every code
+    chain: frontend.FrontEnd
+    noise_f: np.ndarray
+    noise_density: np.ndarray
+    zt: float             # measured transimpedance at the fit's lowest frequency
+    t: np.ndarray
+    pulse: np.ndarray     # the chain's response to one UI of unit photocurrent
+
+    def best(self, swing):
+        """The tap code and sampling phase that the model picks at a swing."""
+        return pda.best(self.t, self.pulse * swing, UI, self.weights)
+
+
+def receiver_model(common, folder, mean):
+    """The model of this corner and sample, from its own runs of the receiver at a mean photocurrent."""
+    weights = tap_weights(common, folder, mean)
+    chain, fn, density, zt = front_end(common, folder, mean)
+    t, p = chain.pulse(UI, EDGE, 3 * UI, 16 * UI)
+    return Model(weights, chain, fn, density, zt, t, p)
 
 
 def front_end(common, folder, mean):

@@ -14,7 +14,7 @@ def common(tmp_path):
     netlist.write_text("".join(".subckt %s a b\n.ends %s\n" % (cell, cell) for cell in CELLS))
     header = tmp_path / "header.spice"
     header.write_text(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n.param vdd=1.8\n")
-    return {"HEADER": str(header), "NETLIST": str(netlist), "ROOT": str(receiver_runs.ROOT)}
+    return receiver_runs.fields(header, netlist)
 
 
 def includes(deck):
@@ -47,6 +47,15 @@ def test_a_header_without_a_mismatch_switch_fails(common, tmp_path):
     Path(common["HEADER"]).write_text(".temp 27\n.param vdd=1.8\n")
     with pytest.raises(ngspice.SimulationError):
         receiver_runs.seed_header(common, 1, tmp_path)
+
+
+def test_the_front_end_comes_from_its_schematics_where_the_netlist_lacks_it(common, tmp_path):
+    assert common["SCHEMATICS"] == ""
+    alone = tmp_path / "alone.spice"
+    alone.write_text(".subckt dfe_loop a b\n.ends dfe_loop\n")
+    found = includes(receiver_runs.fields(common["HEADER"], alone)["SCHEMATICS"])
+    assert found == ["bias.sp", "tia.sp", "tia_dummy.sp", "postamp.sp", "offset_loop.sp"]
+    assert "@" not in receiver_runs.fill("transfer.sp", MEAN="1e-05", **common)
 
 
 def test_fill_refuses_a_field_left_open(common):

@@ -1,6 +1,7 @@
 Tap weight of every code at the slicer input, through the drawn loop
 .include @HEADER@
 .include @NETLIST@
+@SCHEMATICS@
 .include @ROOT@/circuits/rx_frontend.sp
 .include @ROOT@/benches/dfe_fixture.sp
 

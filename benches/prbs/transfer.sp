@@ -1,6 +1,7 @@
 Receiver transfer and noise, photodiode current to each stage, for the model
 .include @HEADER@
 .include @NETLIST@
+@SCHEMATICS@
 .include @ROOT@/circuits/rx_frontend.sp
 
 * supplies and PTAT reference
