@@ -134,7 +134,7 @@ def prbs_eye(spec, out, run):
     tr, (_, slicer, _, _) = spice.read_table(folder / "run" / "prbs.txt", 4)
     start = 5e-9
     # the tap follows a decision as a step, the loop delay after its clock edge
-    switch = figures(spec / "dfe_delay" / "tt" / "run.log")["delay_ps"] * 1e-12 - delay
+    switch = figures(spec / "dfe_delay" / "tt" / "command.log")["delay_ps"] * 1e-12 - delay
     offsets = np.arange(-UI, UI, 2e-12)
     fig, axes = plt.subplots(1, 2, figsize=(7.5, 3.4), sharey=True)
     for n in range(bench.WARMUP, bench.WARMUP + bench.COMPARED - 1):
@@ -197,14 +197,14 @@ def loop_timing(spec, out, run):
     fig, ax = plt.subplots(figsize=(6, 3.2))
     bottom = np.zeros(len(CORNERS))
     for part, name in zip(parts, names):
-        values = np.array([figures(spec / "dfe_delay" / corner / "run.log")[part] for corner in CORNERS])
+        values = np.array([figures(spec / "dfe_delay" / corner / "command.log")[part] for corner in CORNERS])
         ax.bar(CORNERS, values, bottom=bottom, label=name)
         bottom += values
     ax.axhline(720, color="C3", lw=1, ls="--")
     ax.text(4.4, 700, "720 ps", color="C3", fontsize=7, ha="right", va="top")
-    ax.set_ylabel("clk pin to tap step within 10% (ps)")
-    ax.set_title("DFE loop delay, extracted loop, 10 mV at the slicer input", fontsize=9)
-    ax.set_ylim(0, 900)
+    ax.set_ylabel("clk pin to the settled band (ps)")
+    ax.set_title("DFE loop delay, extracted loop, 10 mV at the slicer input, worst case", fontsize=9)
+    ax.set_ylim(0, 1000)
     ax.legend(fontsize=7, ncol=4, loc="upper left")
     fig.tight_layout()
     save(fig, out / "dfe_timing.png", run)
