@@ -6,6 +6,7 @@ Slicer kick on its own input: static input, clock running
 .include ../circuits/offset_loop.sp
 .include ../circuits/summer.sp
 .include ../circuits/tap_dac.sp
+.include ../circuits/preamp.sp
 .include ../circuits/slicer.sp
 .include ../circuits/sr_latch.sp
 .include ../circuits/clock_buffer.sp

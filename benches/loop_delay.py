@@ -25,14 +25,22 @@ FIXTURES = {
 DECISIONS = {True: "one", False: "zero"}
 
 
+def supplies():
+    """vdda and vddd: the corner's supply, unless a run sets either on its own."""
+    vdd = os.environ["SIGNOFF_VDD"]
+    return float(os.environ.get("SIGNOFF_VDDA", vdd)), float(os.environ.get("SIGNOFF_VDDD", vdd))
+
+
 def deck(common, fixture, code, decision, limit=LIMIT):
     """The timing deck of one decision at one tap code."""
     template, edge = FIXTURES[fixture]
-    taps = {"TAP%d" % bit: ("{vdd}" if code >> bit & 1 else "0") for bit in range(5)}
+    vdda, vddd = supplies()
+    taps = {"TAP%d" % bit: ("%g" % vddd if code >> bit & 1 else "0") for bit in range(5)}
     return runs.fill(template, CODE=code, DECISION=int(decision), PREVIOUS=int(not decision),
                      OTHER=int(decision), TARGET="%g" % (TARGET if decision else -TARGET), TEDGE="%.6g" % edge,
                      TFROM="%.6g" % (edge - 200e-12), TTRIAL="%.6g" % (edge + 200e-12),
-                     TSTOP="%.6g" % (edge + SETTLE), LIMIT="%.3g" % limit, **taps, **common)
+                     TSTOP="%.6g" % (edge + SETTLE), LIMIT="%.3g" % limit, VDDA="%g" % vdda, VDDD="%g" % vddd,
+                     **taps, **common)
 
 
 def timed_runs(common, folder, fixture, code, decision, supply, limit):
@@ -68,7 +76,8 @@ def main():
     parser.add_argument("--limit", type=float, default=LIMIT, help="transient step limit, s")
     args = parser.parse_args()
     folder, common = runs.corner_setup()
-    supply = float(os.environ["SIGNOFF_VDD"])
+    # the latch and clock swing to vddd
+    supply = supplies()[1]
     edge = FIXTURES[args.fixture][1]
 
     # two simulations at a time

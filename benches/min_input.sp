@@ -6,6 +6,7 @@ Smallest slicer input that sets the latch one UI after the opposite decision
 .include ../circuits/offset_loop.sp
 .include ../circuits/summer.sp
 .include ../circuits/tap_dac.sp
+.include ../circuits/preamp.sp
 .include ../circuits/slicer.sp
 .include ../circuits/sr_latch.sp
 .include ../circuits/clock_buffer.sp

@@ -6,6 +6,7 @@ Input-referred noise, slicer-input noise over the midband transimpedance (estima
 .include ../circuits/offset_loop.sp
 .include ../circuits/summer.sp
 .include ../circuits/tap_dac.sp
+.include ../circuits/preamp.sp
 .include ../circuits/slicer.sp
 .include ../circuits/sr_latch.sp
 .include ../circuits/clock_buffer.sp

@@ -18,7 +18,7 @@ xdummy vref din din vdda 0 tia_dummy
 xbias ibias isum idac iloop vdda 0 bias
 xpa vtia vref pa_p pa_n vdda 0 postamp
 xsum pa_p pa_n q qb tail_tap isum outp outn vdda 0 summer
-xdac tail_tap tap4 tap3 tap2 tap1 tap0 idac 0 tap_dac
+xdac tail_tap tap4 tap3 tap2 tap1 tap0 idac vddd 0 tap_dac
 
 * tap code and decision
 vt4 tap4 0 0

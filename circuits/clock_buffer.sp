@@ -7,8 +7,6 @@ xfirstn ckb clk vss vss sky130_fd_pr__nfet_01v8 w=16 nf=2 l=0.15 ad=2.32 as=4.64
 
 * second stage
 * ck drives the slicer's tail, precharge and set and reset gates, about 60 fF with its wiring.
-* The sampling edge must leave the summer's tap step done before ck falls at ss_hot, because
-* the precharge kick at that edge holds the step back by 100 ps or more.
 xsecondp ck ckb vddd vddd sky130_fd_pr__pfet_01v8 w=48 nf=4 l=0.15 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ skewed for the rising ck
 xsecondn ck ckb vss vss sky130_fd_pr__nfet_01v8 w=20 nf=4 l=0.15 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ a fast fall gives the slicer's precharge the time it needs; 8 um left sb 70 mV off its rail at the next edge at ss_hot
 

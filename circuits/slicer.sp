@@ -2,7 +2,7 @@
 .subckt slicer inp inn ck sb rb vddd vss
 
 * clocked tail
-* The summer outputs sit about 0.2 V below vddd. A strong tail let dp and dn collapse before
+* The preamplifier's outputs sit 0.12 to 0.25 V below vddd. A strong tail let dp and dn collapse before
 * the input pair had any gain, and the regenerative pair's mismatch then set the offset, so
 * the tail is kept small at some cost in speed.
 xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 12 um gave 5.4 mV of offset with a pair at l = 0.15, 9 um 3.9 mV

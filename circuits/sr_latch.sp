@@ -1,5 +1,5 @@
 * SR latch
-.subckt sr_latch sb rb q qb dout vddd vss
+.subckt sr_latch sb rb q qb tq tqb dout vddd vss
 
 * input inverters
 xsetinvp s sb vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 ps off the loop at ss_hot against 4 um; 8 um held sb 80 mV off its rail at the next edge
@@ -25,6 +25,15 @@ xkeepqbp1 qb q kqbp vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xkeepqbp2 kqbp s vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xkeepqp2
 xkeepqbn1 qb q kqbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xkeepqn1
 xkeepqbn2 kqbn rb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xkeepqn2
+
+* tap drivers
+* The tap pair's gates follow q and qb through inverters. q and qb overshoot their rails by 40 to
+* 60 mV as sb and rb return high, and on the tap gates that pushed the summer output out of the
+* tap step's band after it had settled.
+xtapp tq qb vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um left the tail starved for 100 ps at ss_cold
+xtapn tq qb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtapbp tqb q vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtapbn tqb q vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output inverter
 xoutp dout qb vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 fF load, kept small to spare qb

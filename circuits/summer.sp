@@ -2,9 +2,8 @@
 .subckt summer inp inn q qb tail_tap isum outp outn vdda vss
 
 * loads
-* The slicer's input pair takes its gate charge from these nodes at the sampling instant, so
-* they are kept at 0.5 k, with 0.38 mA a side for a 0.19 V drop. At 0.4 k the stage pole
-* passed the ac bench's 20 GHz sweep at the fast corners, for only two points less kick.
+* The tap step settles through these, so they are kept at 0.5 k, with 0.38 mA a side for a 0.19 V
+* drop. At 0.4 k the stage pole passed the ac bench's 20 GHz sweep at the fast corners.
 xrp1 vdda outp vss sky130_fd_pr__res_high_po w=5.73 l=16.34 $ 1 k a strip, two a side for ABBA placement
 xrp2 vdda outp vss sky130_fd_pr__res_high_po w=5.73 l=16.34
 xrn1 vdda outn vss sky130_fd_pr__res_high_po w=5.73 l=16.34
@@ -31,13 +30,14 @@ xmtp sp isum vss vss sky130_fd_pr__nfet_01v8 w=70.4 nf=8 l=1 ad=10.21 as=12.76 p
 xmtn sn isum vss vss sky130_fd_pr__nfet_01v8 w=70.4 nf=8 l=1 ad=10.21 as=12.76 pd=72.72 ps=90.9
 
 * tap pair
-xmq outp q tail_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small: low gate-drain kick
-xmqb outn qb tail_tap vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq outp q tail_tap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 um recharged the tail too slowly at small codes
+xmqb outn qb tail_tap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * neutralisation
-* Each dummy couples its latch output into the opposite summer output. It cancels the
-* gate-drain charge of the tap pair and adds a little lead, so the tap step starts at the latch edge.
-xnq outn q outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the overlap of xmq
-xnqb outp qb outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each dummy couples its gate into the opposite summer output with both overlaps, which equals the
+* gate-drain overlap of a tap device twice its width. A dummy of the tap device's own width gave the
+* step a lead, which overshot by several times the 10% band at the small codes of the fast corners.
+xnq outn q outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnqb outp qb outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends summer

@@ -704,14 +704,14 @@ proc dac {x0 y0} {
     for {set c 0} {$c < 10} {incr c} { lappend dummy_row [list xdac_dummy_t$c {*}$unit vss vss vss] }
     set y [row dac5 n $x0 $y $dummy_row]
 
-    # switches and bias diode
+    # switches and bias diode; the switches feed the output cascode, which sits with the tap pair
     set y [row dac6 n $x0 $y {
         {gap 5.0}
-        {xs4 nfet_01v8 1 0.15 tap4 tail_tap b4}
-        {xs3 nfet_01v8 1 0.15 tap3 tail_tap b3}
-        {xs2 nfet_01v8 1 0.15 tap2 tail_tap b2}
-        {xs1 nfet_01v8 1 0.15 tap1 tail_tap b1}
-        {xs0 nfet_01v8 1 0.15 tap0 tail_tap b0}
+        {xs4 nfet_01v8 1 0.15 tap4 dac b4}
+        {xs3 nfet_01v8 1 0.15 tap3 dac b3}
+        {xs2 nfet_01v8 1 0.15 tap2 dac b2}
+        {xs1 nfet_01v8 1 0.15 tap1 dac b1}
+        {xs0 nfet_01v8 1 0.15 tap0 dac b0}
         {gap 1.0}
         {xdac_diode_1 nfet_01v8 1 4 idac idac vss}
         {xdac_diode_2 nfet_01v8 1 4 idac vss idac}
@@ -721,15 +721,39 @@ proc dac {x0 y0} {
     return $y
 }
 
+# The output cascode's bias: four units mirror 10 uA into a PMOS mirror, which feeds a quarter-width
+# replica of the cascode over a 50 k strip. Rows of their own, right of the DAC.
+
+proc cascode_bias {x0 y0} {
+    set unit {nfet_01v8 1 4}
+    set y [row cb0 n $x0 $y0 [list \
+        [list xbiasn1 {*}$unit idac mirror vss] [list xbiasn2 {*}$unit idac vss mirror] \
+        [list xbiasn3 {*}$unit idac mirror vss] [list xbiasn4 {*}$unit idac vss mirror] \
+        {gap 1.0} \
+        {xreplica nfet_01v8 2 0.15 bias bias level}]]
+    set y [row cb1 p $x0 $y {
+        {xbiasp1 pfet_01v8 2 1 mirror mirror vddd}
+        {xbiasp2 pfet_01v8 2 1 mirror vddd bias}
+    }]
+    set y [row cb2 r $x0 $y {
+        {xrlevel_1 res res_high_po_0p35 12.5 r1 level}
+        {xrlevel_2 res res_high_po_0p35 12.5 r1 r2}
+        {xrlevel_3 res res_high_po_0p35 12.5 r3 r2}
+        {xrlevel_4 res res_high_po_0p35 12.5 r3 vss}
+    }]
+    return $y
+}
+
 # ---------------------------------------------------------------------------------------------------
 # summer
 # Mirrored like the slicer: the side of main-pair drain outp (tail node sum_sn, input inn) on the left.
 # The main pair and the tails are common-centroid finger sets (ABBA ABBA a half), the tail mirror's diode
 # is split across the axis, and the loads and the degeneration strips each have a dummy at both ends.
-# The tap pair sits apart, under the latch that drives it.
+# The slicer's preamplifier sits between the pair and the loads, so that outp and outn stay short and in
+# this column; they leave it only for the tap pair, at the foot of the other column.
 
 proc summer {axis y0} {
-    mirror_nets inn inp outp outn sum_sn sum_sp q qb inp~x inn~x outn~x outp~x sum_sp~x sum_sn~x
+    mirror_nets inn inp outp outn sum_sn sum_sp inp~x inn~x outn~x outp~x sum_sp~x sum_sn~x
 
     # sizes, as in circuits/summer.sp
     set pair_w 4
@@ -739,17 +763,15 @@ proc summer {axis y0} {
     set load_l 16.34
     set degeneration_l 3
 
-    # q and outp rise at the same offsets as in the latch and the slicer, so that the links to them
-    # are equal for both halves
     mirrored_risers summer $axis {
         sum_sn 2 {sum1.up sum2.up sum4.up}
         inn 4 {sum2.down}
-        outn~x 5 {sum2.up}
+        outn~x 5 {sum2.up pa1.down}
         sum_sp~x 6 {sum1.up sum2.up sum4.down}
-        outp 7 {sum2.up sum3.down}
+        outp 7 {sum2.up sum3.down pa1.down}
         inp~x 8 {sum2.down}
     }
-    riser isum $axis sum1.down sum1.up
+    riser isum $axis sum1.down sum1.up pa0.down
 
     set y $y0
     set tails [list [list xsum_dummy_t nfet_01v8 $tail_w $tail_l vss vss vss]]
@@ -770,6 +792,7 @@ proc summer {axis y0} {
         lappend pair [list ${name}_$k nfet_01v8 $pair_w $pair_l $gate {*}$stripes]
     }
     set y [mirrored_row sum2 n $axis $y $pair]
+    set y [preamp $axis $y]
 
     set y [mirrored_row sum3 r $axis $y [list \
         [list xsum_dummy_load res res_high_po_5p73 $load_l vdda vdda] \
@@ -800,11 +823,11 @@ proc summer {axis y0} {
 # regenerative outputs and the inputs) change sides in metal4 crossovers beside the axis.
 
 proc slicer {axis y0} {
-    mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb sb rb outp outn \
-        s_dn~x s_dp~x s_outr~x s_outs~x outn~x outp~x s_rn~x s_sn~x
+    mirror_nets s_dp s_dn s_outs s_outr s_sn s_rn s_xsb s_xrb sb rb pre_p pre_n \
+        s_dn~x s_dp~x s_outr~x s_outs~x pre_n~y pre_p~y s_rn~x s_sn~x
 
-    set p {nfet_01v8 4 0.18 outp}
-    set n {nfet_01v8 4 0.18 outn~x}
+    set p {nfet_01v8 4 0.18 pre_p}
+    set n {nfet_01v8 4 0.18 pre_n~y}
     set row0 [mirrored_devices [list \
         {xsckn nfet_01v8 6 0.15 ck vss s_xsb} \
         {xsinv2n nfet_01v8 6 0.15 s_sn s_xsb sb} \
@@ -834,7 +857,7 @@ proc slicer {axis y0} {
         s_dp {sl0.up sl1.up}
         s_outr~x {sl0.down sl1.down sl1.up}
         s_dn~x {sl0.up sl1.up}
-        outn~x {sl0.down}
+        pre_n~y {sl0.down}
         s_rn~x {sl0.down}
     }
 
@@ -851,9 +874,9 @@ proc slicer {axis y0} {
     }
     # The input crossovers sit under the gate tracks: above them the upper link took 0.05 fF more of
     # ck than the lower one, a 7% dip of the slicer input at every clock edge.
-    set y2 [expr {$::track_y(sl0.down,outp) - 1.4}]
-    link outp $y2 $::at(slicer,outp) $::at(slicer,outp~x)
-    link outn [expr {$y2 + 1.4}] $::at(slicer,outn) $::at(slicer,outn~x)
+    set y2 [expr {$::track_y(sl0.down,pre_p) - 1.4}]
+    link pre_p $y2 $::at(slicer,pre_p) $::at(slicer,pre_p~y)
+    link pre_n [expr {$y2 + 1.4}] $::at(slicer,pre_n) $::at(slicer,pre_n~y)
 
     # the interlock pair: each half's device takes the other half's first-inverter output
     set y3 [expr {$::track_y(sl0.down,s_rn~x) - 0.7}]
@@ -863,37 +886,75 @@ proc slicer {axis y0} {
 }
 
 # ---------------------------------------------------------------------------------------------------
-# the summer's tap pair and its neutralising devices, between the latch and the slicer, so that q and qb
-# from the latch below stay short; outp and outn reach it on the slicer's input risers.
+# the summer's tap pair, its neutralising devices and the DAC's output cascode, in one mirrored row at the
+# foot of the right column under the latch that drives it; the cascode's two fingers straddle the axis, so
+# tail_tap stays a short track. outp and outn reach it from the summer in links below every other net of
+# that column.
 
 proc tap_pair {axis y0} {
-    mirrored_risers tap $axis {
-        outn~x 8 {tp0.up}
-    }
-    riser tail_tap $axis tp0.up
-    set y [mirrored_row tp0 n $axis $y0 [list \
-        {xtap_dummy nfet_01v8 1 0.15 vss vss vss} \
-        {xnq nfet_01v8 1 0.15 q outn~x outn~x} \
-        {xmq nfet_01v8 1 0.15 q outp tail_tap}]]
-    # The crossovers run below the row's tracks, away from ck, whose track crosses the slicer just
-    # above: a link of one input beside ck and of the other far from it set 0.9 mV of offset. At
-    # 0.7 um below the tracks they took 0.1 fF more of sb's fall on outp than on outn, a 2 mV dip on
-    # the slicer input as each 1 was decided; 2.1 um below they take 0.27 fF each.
-    set y1 [expr {$::track_y(tp0.up,outp) - 2.1}]
-    link outn $y1 $::at(slicer,outn) $::at(tap,outn~x)
-    link outp [expr {$y1 - 1.4}] $::at(slicer,outp) $::at(tap,outp~x)
+    mirror_nets tqb tq
+    # the tap drivers' outputs come straight down from the latch above
+    riser tqb [expr {$axis - 8 * $::riser_pitch}] tp0.down la0.up la1.up
+    riser tq [expr {$axis + 8 * $::riser_pitch}] tp0.down la0.up la1.up
+    riser outp [expr {$axis - 7 * $::riser_pitch}] tp0.up
+    riser outn [expr {$axis + 7 * $::riser_pitch}] tp0.up
+    riser dac [expr {$axis - 5 * $::riser_pitch}] tp0.up
+    set y [mirrored_row tp0 n $axis $y0 {
+        {xtap_dummy nfet_01v8 2 0.15 vss vss vss}
+        {xnqb nfet_01v8 2 0.15 tqb outp outp}
+        {xmq nfet_01v8 4 0.15 tq outp tail_tap}
+        {xcascode nfet_01v8 4 0.15 bias tail_tap dac}
+    }]
     return $y
 }
 
 # ---------------------------------------------------------------------------------------------------
-# SR latch, mirrored like the slicer: the set side on the left, the reset side on the right. The output
-# inverter hangs on qb alone and sits at the right-hand end.
+# preamplifier, inside the summer's column: the tail fingers, the input pair as a common-centroid set (ABBA
+# a half, the B devices under aliases) and the loads, each row mirrored with a dummy at both ends
+
+proc preamp {axis y0} {
+    mirror_nets pre_p pre_n pre_p~x pre_n~x
+
+    # the summer's outp and outn risers and their aliases reach the gates
+    mirrored_risers preamp $axis {
+        pa_tail 1 {pa0.up pa1.up}
+        pre_n 3 {pa1.up pa2.down}
+        pre_p~x 4 {pa1.up}
+        vddd 8 {pa2.up pa2.down}
+    }
+
+    set tail {nfet_01v8 9 1 isum}
+    set y [mirrored_row pa0 n $axis $y0 [list \
+        {xpa_dummy_t nfet_01v8 9 1 vss vss vss} \
+        [list xpa_tail_1 {*}$tail pa_tail vss] [list xpa_tail_2 {*}$tail vss pa_tail] \
+        [list xpa_tail_3 {*}$tail pa_tail vss]]]
+    set a {nfet_01v8 4 0.25 outp}
+    set b {nfet_01v8 4 0.25 outn~x}
+    set y [mirrored_row pa1 n $axis $y [list \
+        {xpa_dummy_p nfet_01v8 4 0.25 vss vss vss} \
+        [list xpa_inputp_1 {*}$a pre_n pa_tail] [list xpa_inputn_1 {*}$b pa_tail pre_p~x] \
+        [list xpa_inputn_2 {*}$b pre_p~x pa_tail] [list xpa_inputp_2 {*}$a pa_tail pre_n]]]
+    set y [mirrored_row pa2 r $axis $y {
+        {xpa_dummy_r res res_high_po_2p85 9 vddd vddd}
+        {xpa_load res res_high_po_2p85 9 vddd pre_n}
+    }]
+
+    # crossovers of the input pair's aliases
+    set y1 [expr {$::track_y(pa1.up,pre_n) + 0.8}]
+    link pre_p $y1 $::at(preamp,pre_p) $::at(preamp,pre_p~x)
+    link pre_n [expr {$y1 + 1.4}] $::at(preamp,pre_n) $::at(preamp,pre_n~x)
+    return $y
+}
+
+# ---------------------------------------------------------------------------------------------------
+# SR latch, mirrored like the slicer: the set side on the left, the reset side on the right. The tap
+# drivers sit at the outer ends, and the output inverter hangs on qb alone at the right-hand end.
 
 proc latch {axis y0} {
-    mirror_nets sb rb l_s l_r q qb l_kqn l_kqbn l_kqp l_kqbp qb~x q~x l_r~x l_s~x
+    mirror_nets sb rb l_s l_r q qb l_kqn l_kqbn l_kqp l_kqbp qb~x q~x l_r~x l_s~x tqb tq
 
     mirrored_risers latch $axis {
-        q 1 {la0.up la1.up tp0.down}
+        q 1 {la0.up la0.down la1.up la1.down}
         qb~x 2 {la0.up la0.down la1.down}
         l_s 3 {la0.up la0.down la1.up}
         l_r~x 4 {la1.down}
@@ -904,6 +965,7 @@ proc latch {axis y0} {
     riser dout $::at(latch,dout) la0.up la1.up
 
     set y [mirrored_row la0 n $axis $y0 {
+        {xtapbn nfet_01v8 3 0.15 q vss tqb}
         {xsetinvn nfet_01v8 3 0.15 sb vss l_s}
         {xkeepqn2 nfet_01v8 2 0.15 sb vss l_kqn}
         {xkeepqn1 nfet_01v8 2 0.15 qb~x l_kqn q}
@@ -912,6 +974,7 @@ proc latch {axis y0} {
         {xoutn nfet_01v8 0.5 0.15 qb~y vss dout}
     }]
     set y [mirrored_row la1 p $axis $y {
+        {xtapbp pfet_01v8 6 0.15 q vddd tqb}
         {xsetinvp pfet_01v8 6 0.15 sb vddd l_s}
         {xkeepqp2 pfet_01v8 2 0.15 l_r~x vddd l_kqp}
         {xkeepqp1 pfet_01v8 2 0.15 qb~x l_kqp q}
@@ -959,52 +1022,65 @@ proc main {} {
     set left 24.25
     set right 60.0
     set pitch $::riser_pitch
+    set bias_x 49.0
 
-    # left column: the summer's supplies
+    # left column: the supplies of the summer and the preamplifier
     foreach side {-1 1} {
-        riser vss [expr {$left + $side * 9 * $pitch}] dac5.tap sum1.tap sum1.down \
-            sum1.up sum2.tap sum2.down sum2.up sum3.tap sum4.tap sum4.up sum4.down
+        riser vss [expr {$left + $side * 9 * $pitch}] dac5.tap sum1.tap sum1.down sum1.up sum2.tap sum2.down \
+            sum2.up pa0.tap pa0.up pa0.down pa1.tap pa1.up pa1.down pa2.tap sum3.tap sum4.tap sum4.up sum4.down
         riser vdda [expr {$left + $side * 10 * $pitch}] sum3.up sum3.down
     }
+    riser dac 12.0 dac6.up
 
     # right column: ck on the axis, then the nets that pass between its blocks, and its supplies
     riser ck $right sl0.down sl1.down ck0.up ck1.up
     riser clk [expr {$right - 1.4}] ck0.down ck1.down
     riser ckb [expr {$right + 1.4}] ck0.up ck0.down ck1.up ck1.down
-    # A supply riser stands between each slicer input and the set or reset output of its own half:
-    # beside it, sb's fall at each decision pulled outp down by about 9 mV.
     foreach side {-1 1} {
         set net [expr {$side < 0 ? "sb" : "rb"}]
         riser $net [expr {$right + $side * 9 * $pitch}] la0.down la1.down sl0.up sl1.up
-        set net [expr {$side < 0 ? "outp" : "outn"}]
-        riser $net [expr {$right + $side * 7 * $pitch}] tp0.up sl0.down
-        riser vss [expr {$right + $side * 6 * $pitch}] tp0.tap tp0.up tp0.down la0.tap la0.up sl0.tap sl0.up \
-            sl0.down ck0.tap ck0.up
-        riser vddd [expr {$right + $side * 10 * $pitch}] la1.tap la1.up sl1.tap sl1.up ck1.tap ck1.up
+        set net [expr {$side < 0 ? "pre_p" : "pre_n"}]
+        riser $net [expr {$right + $side * 7 * $pitch}] sl0.down
+        set ::at(slicer,$net) [expr {$right + $side * 7 * $pitch}]
+        # on the left the supplies reach down to the cascode's bias rows
+        set below [expr {$side < 0 ? "cb0.tap cb0.up cb2.tap cb2.down" : ""}]
+        riser vss [expr {$right + $side * 6 * $pitch}] {*}$below tp0.tap tp0.up tp0.down la0.tap la0.up sl0.tap \
+            sl0.up sl0.down ck0.tap ck0.up
+        set below [expr {$side < 0 ? "cb1.tap cb1.up" : ""}]
+        riser vddd [expr {$right + $side * 10 * $pitch}] {*}$below la1.tap la1.up sl1.tap sl1.up ck1.tap ck1.up
     }
-    riser tail_tap 12.0 dac6.up
+
+    # the cascode's bias rows, under the right column
+    riser idac [expr {$bias_x + 1.5}] cb0.down
+    riser mirror [expr {$bias_x + 6.0}] cb0.up cb1.down cb1.up
+    riser bias [expr {$bias_x + 7.0}] cb0.down cb0.up cb1.up tp0.down
+    riser level [expr {$bias_x + 8.0}] cb0.up cb2.down
 
     # ports that end on a track
     foreach {net x} {tap4 5.0 tap3 5.5 tap2 6.0 tap1 6.5 tap0 7.0 idac 1.3} { port_point $net $x dac6.down }
     port_point clk [expr {$right + 12.0}] ck0.down
 
-    # rows
+    # rows: the left column bottom up, then the right column from the tap row up
     set y [dac 0 0]
     set y_top $y
+    cascode_bias $bias_x 0
     set ::column_width 22.0
     summer $left $y
-    set ::at(slicer,outp) [expr {$right - 7 * $pitch}]
-    set ::at(slicer,outn) [expr {$right + 7 * $pitch}]
-    set y [latch $right $y_top]
-    set y [tap_pair $right $y]
+    set y [tap_pair $right $y_top]
+    set y [latch $right $y]
     set y [slicer $right $y]
     clock_buffer $right $y
 
     # links between blocks
-    link tail_tap $::track_y(dac6.up,tail_tap) 12.0 $right
-    set y_in [expr {$::track_y(sl0.down,outp) - 0.7}]
-    link outp $y_in $::at(summer,outp) $::at(slicer,outp)
-    link outn [expr {$y_in - 2.8}] $::at(summer,outn) $::at(slicer,outn)
+    link idac [expr {$::track_y(cb0.down,idac)}] 1.3 [expr {$bias_x + 1.5}]
+    link dac $::track_y(dac6.up,dac) 12.0 [expr {$right - 5 * $pitch}]
+    set y_out [expr {$::track_y(tp0.up,outp) + 0.7}]
+    link outp $y_out $::at(summer,outp) [expr {$right - 7 * $pitch}]
+    link outn [expr {$y_out + 1.4}] $::at(summer,outn) [expr {$right + 7 * $pitch}]
+    set y_in $::track_y(pa1.up,pre_n)
+    link pre_p $y_in $::at(preamp,pre_p) $::at(slicer,pre_p)
+    link pre_n [expr {$y_in + 1.4}] $::at(preamp,pre_n~x) $::at(slicer,pre_n)
+    link vddd $::track_y(pa2.up,vddd) $::at(preamp,vddd) [expr {$right - 10 * $pitch}]
     link vss [expr {$::track_y(sum1.tap,vss)}] [expr {$left + 9 * $pitch}] [expr {$right - 6 * $pitch}]
     draw_risers
     check_connected

@@ -111,12 +111,16 @@ def test_a_written_waveform_file_reads_back(tmp_path):
 
 
 @pytest.mark.parametrize("fixture", sorted(loop_delay.FIXTURES))
-def test_the_timing_decks_fill_every_field(tmp_path, fixture):
+def test_the_timing_decks_fill_every_field(tmp_path, monkeypatch, fixture):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_VDDA", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.71")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt dfe_loop a b\n.ends dfe_loop\n")
     common = receiver_runs.fields(tmp_path / "header.spice", netlist)
     deck = loop_delay.deck(common, fixture, 21, False)
     assert "@" not in deck
-    assert "vt4 tap4 0 {vdd}" in deck and "vt1 tap1 0 0" in deck and "vt0 tap0 0 {vdd}" in deck
+    assert "vt4 tap4 0 1.71" in deck and "vt1 tap1 0 0" in deck and "vt0 tap0 0 1.71" in deck
+    assert "vdda vdda 0 1.8" in deck and "vddd vddd 0 1.71" in deck
     assert "alterparam previous = 0" in deck and ".param previous = 1" in deck
     assert "circuits/tia.sp" in deck and "circuits/dfe_loop.sp" not in deck

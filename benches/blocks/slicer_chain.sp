@@ -24,7 +24,7 @@ rinn pinn inn 800
 
 xbuf clk ck vddbuf 0 clock_buffer
 xslc inp inn ck sb rb vddslc 0 slicer
-xlat sb rb q qb dout vddlat 0 sr_latch
+xlat sb rb q qb tq tqb dout vddlat 0 sr_latch
 
 * tap pair and wire
 vtapd tapd 0 1.2

@@ -22,7 +22,7 @@ rinn pinn inn 1.4k
 
 xbuf clk ck vddd 0 clock_buffer
 xslc inp inn ck sb rb vddd 0 slicer
-xlat sb rb q qb dout vddd 0 sr_latch
+xlat sb rb q qb tq tqb dout vddd 0 sr_latch
 
 * tap pair and wire
 vtapd tapd 0 1.2

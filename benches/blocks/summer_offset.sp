@@ -15,7 +15,7 @@ rinp inp_src inp 600
 rinn inn_src inn 600
 
 xsum inp inn q qb tail_tap isum outp outn vdda 0 summer
-xdac tail_tap tap4 tap3 tap2 tap1 tap0 idac 0 tap_dac
+xdac tail_tap tap4 tap3 tap2 tap1 tap0 idac vddd 0 tap_dac
 
 * bias references
 bsum vbias isum i = 20u*(temper+273.15)/300.15

@@ -18,7 +18,7 @@ rinn trip vref 150
 
 xpa vtia vref pa_p pa_n vdda 0 postamp
 xsum pa_p pa_n q qb tail_tap isum outp outn vdda 0 summer
-xdac tail_tap tap4 tap3 tap2 tap1 tap0 idac 0 tap_dac
+xdac tail_tap tap4 tap3 tap2 tap1 tap0 idac vddd 0 tap_dac
 
 * bias references
 bsum vbias isum i = 20u*(temper+273.15)/300.15

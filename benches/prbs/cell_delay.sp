@@ -8,8 +8,8 @@ DFE loop delay of the drawn cell alone, tap code @CODE@, decision to @DECISION@
 .param running = 0
 .param tedge = @TEDGE@
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
+vdda vdda 0 @VDDA@
+vddd vddd 0 @VDDD@
 vss vss 0 0
 
 * bias block from the PTAT reference, as in the receiver
@@ -34,8 +34,8 @@ cwire_pa_p pa_p vss 15f
 cwire_pa_n pa_n vss 15f
 
 * sampling edge at tedge behind 50 ohm, and one UI earlier a first edge in the running case
-vclkfirst clksrc clkmid pulse(0 {vdd * running} {tedge - 825p} 50p 50p 350p 100n)
-vclk clkmid 0 pulse(0 {vdd} {tedge - 25p} 50p 50p 350p 100n)
+vclkfirst clksrc clkmid pulse(0 {@VDDD@ * running} {tedge - 825p} 50p 50p 350p 100n)
+vclk clkmid 0 pulse(0 @VDDD@ {tedge - 25p} 50p 50p 350p 100n)
 rclk clksrc clk 50
 cclk clk 0 20f
 
@@ -50,7 +50,7 @@ xdfe pa_p pa_n clk tap4 tap3 tap2 tap1 tap0 isum idac dout vdda vddd vss dfe_loo
 cdout dout 0 20f
 
 * previous decision
-.ic v(xdfe.q)={vdd * previous} v(xdfe.qb)={vdd * (1 - previous)}
+.ic v(xdfe.q)={@VDDD@ * previous} v(xdfe.qb)={@VDDD@ * (1 - previous)}
 
 .control
 set num_threads=1

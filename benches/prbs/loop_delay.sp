@@ -3,7 +3,16 @@ DFE loop delay in the receiver, tap code @CODE@, decision to @DECISION@
 .include @NETLIST@
 @SCHEMATICS@
 .include @ROOT@/circuits/rx_frontend.sp
-.include @ROOT@/benches/dfe_fixture.sp
+
+* supplies apart, so a run can set vdda and vddd on their own
+vdda vdda 0 @VDDA@
+vddd vddd 0 @VDDD@
+vss vss 0 0
+bref vdda ibias i = 20u*(temper+273.15)/300.15
+rref vdda ibias 1meg
+cpd iin 0 200f
+xrx iin clk ibias tap4 tap3 tap2 tap1 tap0 dout vdda vddd vss rx_frontend
+cdout dout 0 20f
 
 .param istep = 0
 .param previous = @PREVIOUS@
@@ -15,8 +24,8 @@ DFE loop delay in the receiver, tap code @CODE@, decision to @DECISION@
 ipd 0 iin pwl(0 10u 0.2n 10u 0.3n {10u + istep})
 
 * sampling edge at tedge behind 50 ohm, and one UI earlier a first edge in the running case
-vclkfirst clksrc clkmid pulse(0 {vdd * running} {tedge - 825p} 50p 50p 350p 100n)
-vclk clkmid 0 pulse(0 {vdd} {tedge - 25p} 50p 50p 350p 100n)
+vclkfirst clksrc clkmid pulse(0 {@VDDD@ * running} {tedge - 825p} 50p 50p 350p 100n)
+vclk clkmid 0 pulse(0 @VDDD@ {tedge - 25p} 50p 50p 350p 100n)
 rclk clksrc clk 50
 
 * tap code @CODE@
@@ -27,7 +36,7 @@ vt1 tap1 0 @TAP1@
 vt0 tap0 0 @TAP0@
 
 * previous decision
-.ic v(xrx.xdfe.q)={vdd * previous} v(xrx.xdfe.qb)={vdd * (1 - previous)}
+.ic v(xrx.xdfe.q)={@VDDD@ * previous} v(xrx.xdfe.qb)={@VDDD@ * (1 - previous)}
 
 .control
 set num_threads=1
