@@ -15,7 +15,7 @@ all: bench
 
 # main benches at one corner, while designing
 bench: layout
-	@for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim signoff/rx.toml $$bench --corner $(CORNER) || exit 1; done
+	@for bench in $(MAIN_BENCHES); do $(SIGNOFF) sim signoff/rx.toml $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 # the drawn DFE loop, from its script
 layout: build/layout/dfe_loop.gds

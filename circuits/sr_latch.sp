@@ -30,9 +30,9 @@ xkeepqbn2 kqbn rb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * The tap pair's gates follow q and qb through inverters. q and qb overshoot their rails by 40 to
 * 60 mV as sb and rb return high, and on the tap gates that pushed the summer output out of the
 * tap step's band after it had settled.
-xtapp tq qb vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 um left the tail starved for 100 ps at ss_cold
+xtapp tq qb vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ rises ahead of the other gate's fall, so the tap tail never starves
 xtapn tq qb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtapbp tqb q vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtapbp tqb q vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtapbn tqb q vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output inverter

@@ -604,3 +604,43 @@ short pair helped the offset and hurt the kick (w = 24: 3.3 mV, 13.9% at ff_cold
 16/0.18 um with a 9 um tail: 3.5 mV on those draws, 4.21 mV on the drawn cell's own (the offset row's
 design run), 7.5% of kick at ff_cold and 683 ps. The sigma over 30 seeds moved by more than 1 mV between
 two draw orders of one design, so variants were compared on one set of draws.
+
+Three pushes after the tap step
+-------------------------------
+With the end point as the last entry into the band of the settled step, read once the output has
+stopped moving, the receiver's loop took 783 to 915 ps (ff_hot to ss_cold) and a decision to 0 was 40
+to 50 ps slower than a decision to 1 (``dfe_delay`` on the extracted loop of commit 1283e44). The tap
+step entered its band in time, and the summer output left it again after ck fell. Runs of the extracted
+netlist at ss_cold, code 16, a decision to 1, with one path cut at a time, gave 872 ps as drawn, 852 ps
+with the slicer's inputs driven from ideal copies of outp and outn, 806 ps without the wiring from the
+slicer's first-inverter outputs (sn, rn) to outp and outn, 771 ps with both, and 526 ps with the tap
+gates also clamped to the rails. Three pushes of similar size were each enough on their own: the
+StrongARM's precharge through its input pair, sn and rn reaching outp and outn unequally (0.45 fF more
+of sn on outp, 0.93 fF more of rn on outn), and q and qb overshooting their rails by 40 to 60 mV as sb
+and rb return high, which the tap pair passed on. A preamplifier now drives the StrongARM, the tap gates
+follow q and qb through inverters, and outp and outn no longer run beside any net of the slicer or the
+latch in the drawing.
+
+Slower set and reset pull-ups
+-----------------------------
+Pull-ups of 3 um on sb and rb, in place of 6 um, halved the overshoot of q and qb, and in runs of the
+extracted netlist with the preamplifier and cascode added every case came inside its band, but at
+ss_cold sb was still 0.36 V short of its rail at the next clk edge. The pull-ups stayed at 6 um and the
+tap drivers went in instead.
+
+Tap step overshoot at small codes
+---------------------------------
+With the pushes gone, the tap step itself overshot its band at the small codes of the fast corners, by
+up to 3.6 mV against a 1.9 mV band at ff_hot, code 7. The tap pair's tail carried about 30 fF (the DAC's
+switches, the drains of its units and a 48 um wire), which the 1 um tap device recharged as its gate
+settled, and neutralising dummies of the tap devices' own width, twice their gate-drain overlap, gave
+the step a lead. A cascode at the DAC's output, 4 um tap devices and dummies of half that width brought
+the overshoot under 1 mV (design runs of the extracted loop with the new devices added).
+
+Tap drivers on long wires
+-------------------------
+The first drawing put the tap row in the summer's column, so tq and tqb ran about 40 um from the latch.
+Their 3/1.5 um drivers took about 150 ps to raise tq at ss_cold, the other gate was already low, and the
+tail starved: a decision to 1 took 742 ps. The tap row moved to the foot of the latch's column and the
+drivers to 6/3 um, and the receiver's loop took 609 ps at ss_cold and 638 ps at ss_hot (``dfe_delay``
+runs of the drawing that landed).
