@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := ac noise tia_loop dfe_delay prbs
 CORNER ?= tt
 
-.PHONY: all bench test unit signoff pending layout layout-picture input-range decision-margin datasheet
+.PHONY: all bench test unit signoff pending layout layout-picture input-range loop-crossings decision-margin datasheet
 
 all: bench
 
@@ -35,6 +35,21 @@ SWINGS ?= 1e-6,2e-6,4e-6,8e-6,20e-6,200e-6
 input-range: layout
 	-$(SIGNOFF) sim signoff/rx.toml decision_margin --corner tt --at swing=$(SWINGS) -j 3
 	$(PYTHON) doc/input_range.py build/signoff/rx.sim.decision_margin/spec doc/input_range.csv --name "$(RUN_NAME)"
+
+# DFE loop delay at tt, ss and ff with high and low poly (and tt typical), vdda and vddd each at 1.71
+# and 1.89 V, at -40 and 85 C. The corners live in two configurations, so the sweep runs once in each.
+# A crossing that misses a case is a result to record, so the sweep goes on and the table gives its
+# reason. Each run uses two ngspice processes, so -j 4 keeps to eight. --samples 0 leaves out the
+# mismatch row's seeds, and the model's tap code comes from runs at the corner's own vdd.
+LOOP_CORNERS := signoff/rx.toml:tt,ss_hot,ff_hot signoff/crossings.toml:tt_high_1v89_cold,ss_low_1v71_hot,ff_high_1v89_hot
+LOOP_SUPPLIES := 1.71,1.89
+LOOP_TEMPS := -40,85
+loop-crossings: layout
+	-for runs in $(LOOP_CORNERS); do config=$${runs%%:*}; \
+	$(SIGNOFF) sim $$config dfe_delay --corner $${runs#*:} --samples 0 --at vdda=$(LOOP_SUPPLIES) \
+	--at vddd=$(LOOP_SUPPLIES) --at temp=$(LOOP_TEMPS) -j 4 --out build/loop_crossings/$$(basename $$config .toml); done
+	$(PYTHON) doc/loop_crossings.py build/loop_crossings doc/loop_crossings.csv --runs $(LOOP_CORNERS) \
+	--supplies $(LOOP_SUPPLIES) --temps=$(LOOP_TEMPS) --name "$(RUN_NAME)"
 
 # PRBS7 at 20 uA pp with the decision margin of its worst 1 and 0, which CI's prbs bench leaves out
 # for time; MARGIN_CORNERS may list more corners, with commas between them
