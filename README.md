@@ -140,6 +140,15 @@ the vdda-to-slicer gain (0.315 V/V at fs, high poly, 1.71 V, -40 C), the slicer 
 poly, 1.89 V, -40 C), the loop delay at ss, low poly, 1.71 V, 85 C (770 ps, running clock 770 ps) and the
 smallest input that flips q at ss, low poly, 1.71 V, -40 C (3.07 mV).
 
+`make loop-crossings` runs the loop delay bench at 48 crossings: tt with typical and high poly, ss and ff
+with high and low poly, vdda and vddd each at 1.71 and 1.89 V, and -40 and 85 C (`doc/loop_crossings.csv`,
+recorded on commit 2e16c79). The longest delay is 700.2 ps (699.7 ps with vdda at 1.89 V, running clock
+696.9 ps) at ss, low poly, 1.71 V, 85 C, the corner that holds the loop delay rows in
+`signoff/crossings.toml`. The slowest case there is the model's tap code 6, where code 16 takes 598.7 ps.
+vddd at 1.71 V adds 49 to 89 ps over 1.89 V at every corner and temperature, while vdda moves the delay
+by 2 ps at most. Note that the model's tap code comes from runs at the corner's own vdd. At ss, low poly,
+85 C it is code 6 with the model run at 1.71 V and at 1.89 V alike.
+
 The TIA runs from vdda rather than through the planned PMOS current source, which did not fit 1.71 V
 at ss_cold, so its current follows the corner, and so does the post-amplifier's. Power stays under the
 limit at every corner, 11.3 mW at ff_hot.
@@ -171,6 +180,7 @@ make test     # the unit tests and the whole sign-off, as CI runs them
 
 ```
 make input-range RUN_NAME='...'     # PRBS7 at tt from 1 to 200 uA pp, into doc/input_range.csv
+make loop-crossings RUN_NAME='...'  # the DFE loop delay at 48 crossings, into doc/loop_crossings.csv
 make decision-margin RUN_NAME='...' # the decision margin of the worst 1 and 0 at tt, into doc/decision_margin.csv
 make datasheet RUN_NAME='...'       # the datasheet's plots and tables from build/signoff/rx
 ```
