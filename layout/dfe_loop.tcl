@@ -974,11 +974,11 @@ proc latch {axis y0} {
         {xoutn nfet_01v8 0.5 0.15 qb~y vss dout}
     }]
     set y [mirrored_row la1 p $axis $y {
-        {xtapbp pfet_01v8 8 0.15 q vddd tqb}
+        {xtapbp pfet_01v8 10 0.15 q vddd tqb}
         {xsetinvp pfet_01v8 6 0.15 sb vddd l_s}
         {xkeepqp2 pfet_01v8 2 0.15 l_r~x vddd l_kqp}
         {xkeepqp1 pfet_01v8 2 0.15 qb~x l_kqp q}
-        {xsetup pfet_01v8 6 0.15 sb q vddd}
+        {xsetup pfet_01v8 10 0.15 sb q vddd}
     } {
         {xoutp pfet_01v8 1 0.15 qb~y vddd dout}
     }]
