@@ -608,8 +608,8 @@ two draw orders of one design, so variants were compared on one set of draws.
 Three pushes after the tap step
 -------------------------------
 With the end point as the last entry into the band of the settled step, read once the output has
-stopped moving, the receiver's loop took 783 to 915 ps (ff_hot to ss_cold) and a decision to 0 was 40
-to 50 ps slower than a decision to 1 (``dfe_delay`` on the extracted loop of commit 1283e44). The tap
+stopped moving, the receiver's loop took 783, 819 and 915 ps at ff_hot, tt and ss_cold, and a decision
+to 0 was 40 to 50 ps slower than a decision to 1 (``dfe_delay`` on the extracted loop of commit 1283e44). The tap
 step entered its band in time, and the summer output left it again after ck fell. Runs of the extracted
 netlist at ss_cold, code 16, a decision to 1, with one path cut at a time, gave 872 ps as drawn, 852 ps
 with the slicer's inputs driven from ideal copies of outp and outn, 806 ps without the wiring from the
@@ -642,5 +642,9 @@ Tap drivers on long wires
 The first drawing put the tap row in the summer's column, so tq and tqb ran about 40 um from the latch.
 Their 3/1.5 um drivers took about 150 ps to raise tq at ss_cold, the other gate was already low, and the
 tail starved: a decision to 1 took 742 ps. The tap row moved to the foot of the latch's column and the
-drivers to 6/3 um, and the receiver's loop took 609 ps at ss_cold and 638 ps at ss_hot (``dfe_delay``
-runs of the drawing that landed).
+drivers to 6/3 um, which gave 609 ps at ss_cold and 638 ps at ss_hot, but at ss, low poly, 1.71 V, 85 C
+the model's code 6 took 700 ps: tqb fell before tq rose, the tail dipped by 100 mV, and its recovery
+carried the step 2.1 mV past its settled value, against a band of 1.6 mV (``make loop-crossings``). Wider driver PMOS let the rising
+gate lead, but loaded q and qb, so a decision to 0 lost 30 ps at the ss corners, because the latch's 6 um
+pull-ups raise q and qb far more slowly than its pull-downs lower them. The pull-ups went to 10 um and
+the drivers to 10/3 um (``dfe_delay`` runs on the drawing that landed).
