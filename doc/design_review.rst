@@ -257,3 +257,64 @@ run of commit 08542f1 (``.ci/run`` on a clean clone, 2026-12-20).
      - moderate
      - A step of 160 mV at the slicer input, through the measured transimpedance, whatever the swing.
      - ``sample_delay`` in ``signoff/crossings.toml``; ``make input-range`` from 1 uA pp.
+
+Review of the reworked slicer
+-----------------------------
+
+The reworked slicer was read device by device and bench by bench against the run folders of a
+clean-clone run, with waveforms of the loop delay at four corners and one crossing, the kick bench with
+a negative step at three corners, and the receiver's delay bench at 60 crossings of process, poly,
+supply and temperature. Rows 29 to 32 and 34 are not repaired yet. Figures in the last column come from
+the sign-off run of commit @RUN@ (``.ci/run`` on a clean clone, @DATE@), unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Against the settled tap step the loop took 770 to 915 ps: a push after ck fell left the band.
+     - serious
+     - Preamplifier before the StrongARM, tap drivers, DAC cascode, outp and outn drawn apart.
+     - Loop delay rows: @LOOP@; ``make loop-crossings``: @CROSS@.
+   * - 29
+     - The kick bench steps the input one way only; with -2 uA the kick read 12 to 14% where the row
+       read 2.5 to 7.5%.
+     - serious
+     - Open. The kick bench still steps +2 uA only.
+     - Row ``slicer_kick``: @KICK@, one sign.
+   * - 30
+     - The three sign-off runs start side by side with every core each; CI took 205 CPU-minutes and
+       104 minutes on two cores.
+     - serious
+     - Open.
+     - The CI time in the README.
+   * - 31
+     - The model's decision penalty counts the trip point twice where the window's wide side lies
+       opposite it; a fixed 0.7 mV of kick is booked as gain; the tap weights are DC.
+     - moderate
+     - Open.
+     - ``prbs`` prints each term at every corner.
+   * - 32
+     - Statements that no run shows: the loop inside its band before ck falls, the tap's settling blamed
+       for the push, the mismatch row blamed on the offset alone, a sample-delay row that cannot fail.
+     - moderate
+     - The loop delay statements are restated from the runs of the mended loop; the ``sample_delay``
+       row is open.
+     - README and failure log.
+   * - 33
+     - ``make`` on a clean clone stopped at the delay bench, because ``signoff sim`` ran the mismatch
+       row's seeds at tt.
+     - serious
+     - ``make`` runs the main benches with ``--samples 0``.
+     - ``make`` on a clean clone of commit @RUN@.
+   * - 34
+     - At ss_cold a 1 after a 0 reached dout late, 805 to 880 ps after the edge, with a few mV at the
+       slicer.
+     - serious
+     - Open; no change aimed at it.
+     - Row ``slicer_q_level``: @QLEVEL@; ``slicer_min_input``: @MININ@.
