@@ -32,7 +32,7 @@ xplatchr outr outs vddd vddd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0
 * 100 mV of input.
 xprechs outs ck vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ also recharges dp through xnlatchs
 xprechr outr ck vddd vddd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror of xprechs
-xprechdp dp ck vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 um kicked the summer outputs out of the tap step's 10% band at ss_cold
+xprechdp dp ck vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xprechdn dn ck vddd vddd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror of xprechdp
 xeqd dp ck dn vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ dp and dn rise together, so the precharge kick is common mode
 xeqo outs ck outr vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ at 1 um the last decision's loser was still 160 mV low at the next edge, ss_cold

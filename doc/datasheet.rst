@@ -3,13 +3,14 @@ lublinkrx receive front end
 
 lublinkrx turns the current of a photodiode into retimed bits at 1.25 Gb/s NRZ. It is transistor-level
 IP in SKY130: a shunt-feedback TIA, a resistor-loaded post-amplifier, an offset-cancellation loop, and a
-DFE loop of one tap (summer, 5-bit tap DAC, StrongARM slicer and SR latch) that is drawn in Magic. The
+DFE loop of one tap (summer, 5-bit tap DAC, preamplifier, StrongARM slicer and SR latch) that is drawn in
+Magic. The
 front end is held to about a third of the baud rate, which buys transimpedance and lowers the noise,
 and the DFE tap takes out the first postcursor that this leaves. The tap code is a static pin that the
 model of the receiver picks from the pulse response.
 
-Every figure here comes from the sign-off run of commit 08542f1 (``.ci/run`` on a clean clone,
-2026-12-20) unless it names another run. In that run the DFE loop is simulated from its extraction
+Every figure here comes from the sign-off run of commit 9053581 (``.ci/run`` on a clean clone,
+2026-12-21) unless it names another run. In that run the DFE loop is simulated from its extraction
 (wiring capacitance, no wire resistance) and the other blocks from their schematics with estimated wire
 loads.
 
@@ -22,7 +23,8 @@ Block diagram
                 |                                                       |
     PD 200 fF --+--[ tia ]--vtia--[ postamp ]--pa_p/pa_n--+--[ dfe_loop ]------------- dout
                 |                    ^ vref               |   summer + tap_dac        ^
-                +--< sink --[ offset_loop ]<--------------+   slicer + sr_latch       |
+                +--< sink --[ offset_loop ]<--------------+   preamp + slicer         |
+                                     |                        sr_latch                |
                                      |                        clock_buffer <-- clk ---+
                 [ tia_dummy ]--------+ (filtered reference)
                 [ bias ] <-- ibias (20 uA PTAT; every block is biased from it)
@@ -64,7 +66,7 @@ Pins
      - 1.71 to 1.89 V.
    * - ``vddd``
      - supply
-     - Supply of the slicer, latch and clock buffer.
+     - Supply of the preamplifier, slicer, latch and clock buffer, and of the tap DAC's cascode bias.
      - 1.71 to 1.89 V.
    * - ``vss``
      - ground
@@ -94,36 +96,35 @@ The step is 160 mV at the slicer input, converted through the measured transimpe
 swing, so that it is large against the slicer's decision window; the search brackets the instant and
 halves it in six or seven runs.
 
-At that instant the slicer's input pair is turning on and draws charge from the summer outputs, which
-shrinks the input difference for a few tens of ps. The kick is not a pure gain, so the prbs bench reads
-the sampled input with the clock running and with it still, for static inputs at plus and minus half the
-eye, and the model carries a gain and an offset (0.879 and 0.81 mV at tt). The decision itself is taken
-on the whole signal, so the kick lowers the reading but not the margin. The decision margin is a second
-reading of the transistor eye that shows this: the prbs bench, run as ``make decision-margin``, adds a
-photocurrent offset to the worst 1 and the worst 0 of the PRBS7 run, with eight bits of their history,
-until a decision errs, and refers the offset to the slicer input through the DC transimpedance. It is
-not part of the sign-off run.
+The StrongARM's input pair takes its gate charge from the preamplifier's outputs rather than from the
+summer's, so at that instant the slicer input moves by only a few percent (the kick row). The prbs bench
+reads the sampled input with the clock running and with it still, for static inputs at plus and minus half
+the eye, and the model carries what remains as a gain and an offset (1.001 and 0.02 mV at tt). The
+decision margin is a second reading of the transistor eye: the prbs bench, run as ``make
+decision-margin``, adds a photocurrent offset to the worst 1 and the worst 0 of the PRBS7 run, with eight
+bits of their history, until a decision errs, and refers the offset to the slicer input through the DC
+transimpedance. It is not part of the sign-off run.
 
 How the loop delay and the smallest input are measured
 ------------------------------------------------------
 
-The DFE loop delay runs from the clk pin edge, at half the supply, to the end of the tap step on the
-summer outputs, with 10 mV at the slicer input and tap code 16. The final value of the step is read at
-the next sampling instant, one clock period after the sampling ck edge, and the end point is the last
-entry into a band of 10% of the step around it. When ck falls, the slicer's precharge kicks the summer
-outputs by about as much as the band. If the output is already inside the band at that moment, the
-search ends there, because the kick is the slicer's kickback and not the tap settling. If it is not,
-the search runs on to the final value and the kick counts. The benches also print ``settled_ps``, the
-last entry with the kick always counted.
+The DFE loop delay runs from the clk pin edge, at half the supply, to the last entry of the summer output
+into a band of 10% of its settled tap step, with 10 mV at the slicer input. The settled value is read
+about 4 ns after the edge, with no later clock edge, once the output has stopped moving (the bench fails
+if the last nanosecond still moves by a tenth of the band), so the slicer's precharge and anything else
+that follows the decision count.
 
-Each delay bench times two cases. In the isolated case the latch starts at 0 from an initial condition
-and one clock edge is timed. In the running case the latch starts at 1, and a first edge 800 ps before
-the timed one decides 0 against about twice the tap weight, so the timed edge meets a slicer and latch
-left by a real decision (``running_delay_ps``). The first decision's tap step is still settling at the
-timed edge, so the drive of the running case is trimmed for 10 mV at the timed ck edge. The bench of
-the drawn cell alone (``loop_delay``) drives the cell through the post-amplifier, whose inputs both sit
-at the dummy TIA's reference, and biases it from the bias block, so the summer sees the receiver's
-common mode and currents at every corner.
+The ``dfe_delay`` bench of the receiver and the ``loop_delay`` bench of the drawn cell alone time eight
+cases and print the worst as ``delay_ps``: a decision to 1 and a decision to 0, each at tap code 16 and at
+the code that the model picks at that corner from the bench's own runs of the tap weights and the
+receiver's transfer, each as an isolated edge and in a running case. In the isolated case the latch
+starts from an initial condition and one clock edge is timed. In the running case a first edge 800 ps
+earlier makes the opposite decision for real, the drive is trimmed for 10 mV at the timed ck edge, and the
+step runs from the level that the first decision settles to (``running_delay_ps`` is the worst of these
+four). The cell-alone bench drives the cell through the post-amplifier, whose inputs both sit at the dummy
+TIA's reference, and biases it from the bias block, so the summer sees the receiver's common mode and
+currents at every corner. Both benches take vdda and vddd apart, so ``make loop-crossings`` can set
+each on its own.
 
 The smallest input that flips q (``min_input``) is found from a real opposite decision in the same way.
 At tap code 16 the first edge sees the input less the tap step (or plus it, for the other direction)
@@ -136,26 +137,28 @@ threshold, the worse of the two directions.
 Results
 -------
 
-Every row of the specification is met at the five corners. The DFE loop takes 345 to 683 ps in the
-receiver (ss_cold), and 344 to 691 ps one UI after the opposite decision. The model's eye is within 2.1%
-of the transistor eye at tt (1.3 to 9.3% at the other corners), and the stretch row, sensitivity at a BER
-of 1e-12 from the model with the slicer's offset and window counted, is 5.9 to 8.6 uA pp against 8, so
-it is missed at ff_hot. Of the project's own rows, the smallest input that flips q one UI after the
-opposite decision stays over its 0.1 mV target (1.21 mV at tt, 3.46 mV at ss_cold), the level of q at
-the next edge for an input 0.1 mV past it misses at ff_hot (14.9% of the supply from its rail), and over
-10 mismatch seeds at ss_cold the loop takes 590 to 801 ps, with one seed whose offset is larger than the
-bench's 10 mV. All three stand on the pending list. At the crossings of process, poly, supply and
-temperature in ``signoff/crossings.toml``, the vdda-to-slicer gain reaches 0.315 V/V (fs, high poly,
-1.71 V, -40 C), the slicer's kick 11.1% (ff, high poly, 1.89 V, -40 C), the loop delay 770 ps (ss, low
-poly, 1.71 V, 85 C) and the smallest input 3.07 mV (ss, low poly, 1.71 V, -40 C), over their limits and
-also on the pending list.
+Every row of the specification is met at the five corners. The DFE loop takes 364 to 622 ps in the
+receiver (ss_hot), and 362 to 607 ps one UI after the opposite decision, against the settled tap step
+with both decisions, code 16 and the model's code. The model's eye is within 2.1% of the transistor eye
+at tt (1.0 to 6.5% at the other corners), and the stretch row, sensitivity at a BER of 1e-12 from the
+model with the slicer's offset and window counted, is 5.9 to 9.5 uA pp against 8, so it is missed at
+ff_cold and ff_hot.
+
+Of the project's own rows, the smallest input that flips q one UI after the opposite decision stays
+over its 0.1 mV target (1.53 mV at tt, 2.65 mV at ss_cold), and over 10 mismatch seeds at ss_cold the
+loop takes 579 to 632 ps, but one seed does not decide 1 against the bench's 10 mV, because its offset is
+larger. Both stand on the pending list. At the crossings of process, poly, supply and temperature in
+``signoff/crossings.toml``, the vdda-to-slicer gain reaches 0.315 V/V (fs, high poly, 1.71 V, -40 C) and
+the smallest input 2.21 mV (ss, low poly, 1.71 V, -40 C), over their limits and also on the pending list;
+the loop delay there is 685 ps (ss, low poly, 1.71 V, 85 C, the model's code 6), the longest of the 48
+crossings of ``make loop-crossings`` (``doc/loop_crossings.csv``).
 
 The drawn DFE loop has zero DRC errors in Magic and in the kit's KLayout deck, matches its schematic
-in LVS, covers 7474 um2 and carries 736 fF of extracted wiring capacitance (wire resistance is not
-extracted). Its loop delay on its own (``signoff/dfe_loop.toml``) is 345 to 683 ps, and 344 to 692 ps
+in LVS, covers 8975 um2 and carries 911 fF of extracted wiring capacitance (wire resistance is not
+extracted). Its loop delay on its own (``signoff/dfe_loop.toml``) is 364 to 621 ps, and 362 to 607 ps
 with the running clock.
 
-Power is 7.8 mW at tt and 11.3 mW at ff_hot. The decision margin was not read in this run (``make
+Power is 8.5 mW at tt and 12.1 mW at ff_hot. The decision margin was not read in this run (``make
 decision-margin``).
 
 The tables below are generated from that run's ``spec/values.csv`` and run folders. The last column
@@ -163,6 +166,11 @@ of the first says what each figure comes from: transistors with the loop extract
 schematic (the tap weight bench holds the summer and DAC at DC), or the model.
 
 .. include:: datasheet_tables.rst
+
+The offset row's 30 fixed seeds run at tt alone (3.96 mV). The 10-seed figures of the prbs bench at
+ff_cold and ff_hot are higher, 5.76 mV at each (model table), and a 30-seed run of the offset bench at
+those corners gave 4.54 and 4.62 mV (``signoff sim`` on commit 82d9f62, whose circuits are those of the
+sign-off run).
 
 Typical curves
 --------------
@@ -190,10 +198,10 @@ sign-off run named above, and each says so in its corner.
 .. figure:: prbs_eye.png
 
    PRBS7 at tt, the slicer-input difference around each sampling instant. Left, the transistors with
-   the clock running, so the slicer's kick shows at the instant. Right, the model's linear waveform from
-   its pulse response, with the tap as a step that follows each decision by the loop delay of the
-   ``dfe_delay`` bench. The bars are the two eyes that the row compares: the model's is its worst-case
-   eye times the sampling gain.
+   the clock running; behind the preamplifier the slicer's kick barely shows at the instant. Right, the
+   model's linear waveform from its pulse response, with the tap as a step that follows each decision by
+   the loop delay of the ``dfe_delay`` bench. The bars are the two eyes that the row compares: the
+   model's is its worst-case eye times the sampling gain.
 
 .. figure:: ber.png
 
@@ -229,16 +237,16 @@ tutorial's equation 13, the first postcursor left as the residue of the tap), th
 slicer input (1 MHz to 10 GHz, the tutorial's equation 14), the worst-case SNR of its equation (10),
 the tap code and sampling phase that give the widest eye, and the input at which the bit error ratio
 reaches 1e-12 (Q = 7.03). The worst-case SNR is that of the equation (10), the whole eye over the rms
-noise (``snr_wc_db``, 44.1 dB at tt); ``half_eye_snr_db`` is 6 dB under it.
+noise (``snr_wc_db``, 44.3 dB at tt); ``half_eye_snr_db`` is 6 dB under it.
 
 The sensitivity counts the slicer as well as the noise. From the half eye it takes the nominal trip
 point, 3 sigma of the summer-plus-slicer offset over 10 fixed seeds at the corner, and half the
 decision window, the larger distance from the trip point to either edge found by the ``min_input``
-deck with the opposite decision made one UI earlier. At tt these are -0.38 mV, 3 x 4.27 mV at the summer
-input and 0.99 mV, 20.7 mV in all at the slicer. The slicer's own noise is left out, because ngspice has
-no periodic noise analysis. The figure is given for the best code at each amplitude (6.00 uA pp at tt,
-code 4) and for the pin code that the model picks at 20 uA pp (8.14 uA pp, code 14); with the trip point
-alone it would be 1.94 uA pp.
+deck with the opposite decision made one UI earlier. At tt these are 0.90 mV, 3 x 4.90 mV at the summer
+input and 0.35 mV, 23.4 mV in all at the slicer. The slicer's own noise is left out, because ngspice has
+no periodic noise analysis. The figure is given for the best code at each amplitude (6.62 uA pp at tt,
+code 5) and for the pin code that the model picks at 20 uA pp (8.60 uA pp, code 14); with the trip point
+alone it would be 2.01 uA pp.
 
 The transistor pulse run, with the clock held still, is a cross-check of the model's cursors, and both
 are printed at each corner.
@@ -248,8 +256,8 @@ Input range
 
 PRBS7 was run at tt at six swings from 1 to 200 uA pp, each at a mean of half its swing and with the
 tap code that the model picks for it (``make input-range``, recorded in ``doc/input_range.csv`` from
-``signoff sim`` on commit eb89d11, whose circuits and benches are those of the sign-off run). The
-decision margin is the photocurrent offset at which the worst 1 or the worst 0 of the run errs.
+``signoff sim`` on commit a2c8918, whose circuits are those of the sign-off run). The decision margin is
+the photocurrent offset at which the worst 1 or the worst 0 of the run errs.
 
 .. list-table::
    :header-rows: 1
@@ -266,58 +274,59 @@ decision margin is the photocurrent offset at which the worst 1 or the worst 0 o
    * - 1
      - 1
      - 0
-     - 7.452
-     - 6.858
-     - 8.0%
-     - 0.277 / 0.397
-     - 6.02 / 7.96
+     - 8.786
+     - 8.928
+     - 1.6%
+     - 0.108 / 0.516
+     - 6.62 / 8.36
    * - 2
      - 1
      - 0
-     - 17.32
-     - 15.49
-     - 10.6%
-     - 0.765 / 0.863
-     - 5.98 / 8.24
+     - 19.09
+     - 18.42
+     - 3.5%
+     - 0.607 / 0.996
+     - 6.52 / 8.7
    * - 4
      - 3
      - 0
-     - 34.29
-     - 33.66
-     - 1.8%
-     - 1.59 / 1.59
-     - 6.04 / 8
+     - 38.73
+     - 38.98
+     - 0.7%
+     - 1.37 / 1.68
+     - 6.47 / 8.45
    * - 8
      - 6
      - 0
-     - 68.97
-     - 68.66
-     - 0.4%
-     - 3.18 / 3.18
-     - 6.05 / 8.03
+     - 77.71
+     - 78.3
+     - 0.8%
+     - 2.95 / 3.36
+     - 6.5 / 8.48
    * - 20
      - 14
      - 0
-     - 170.7
-     - 174.3
+     - 192.3
+     - 196.4
      - 2.1%
-     - 7.98 / 7.98
-     - 6 / 8.14
+     - 7.9 / 7.9
+     - 6.62 / 8.6
    * - 200
      - 31
      - 0
-     - 583.8
-     - 1524
-     - 161.0%
-     - 92.3 / 51.8
-     - 6.14 / 8.43
+     - 670.2
+     - 1696
+     - 153.1%
+     - 90.8 / 50.9
+     - 6.69 / 8.88
 
-Every run decided all 127 compared bits. From 1 to 20 uA pp the model's eye is within 11% of the
-transistors' (10.6% at 2 uA pp, where the kick's offset part matters most); at 200 uA pp the front end
-compresses and the linear model does not hold, as before. The sensitivity that the model gives at each
-swing, with the slicer's trip point, offset at 3 sigma and half window, stays at 6.0 to 6.1 uA pp for
-the best code and 8.0 to 8.4 uA pp for the pin code. At tt the decision margin is 96 mV on each side at
-20 uA pp, an eye of 192 mV as the slicer decides, against 171 mV read at the sampling instant.
+Every run decided all 127 compared bits. These runs are on nominal devices: with mismatch, an untrimmed
+part can err at the low end of the range, where its offset is as large as the eye. The sensitivity row,
+which counts 3 sigma of the offset, gives the swing that such a part needs. From 1 to 20 uA pp the model's
+eye is within 3.5% of the transistors'; at 200 uA pp the front end compresses and the linear model does
+not hold. The sensitivity that the model gives at each swing stays at 6.5 to 6.7 uA pp for the best code
+and 8.4 to 8.9 uA pp for the pin code. At tt the decision margin is 95 mV on each side at 20 uA pp, an
+eye of 190 mV as the slicer decides, against 192 mV read at the sampling instant.
 
 The offset loop sinks the mean photocurrent. Operating-point sweeps of the receiver (design runs on the
 circuit of commit fecaca8) hold the slicer input within 5.2 mV of zero at a 100 uA mean at every corner;

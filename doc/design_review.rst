@@ -264,8 +264,9 @@ Review of the reworked slicer
 The reworked slicer was read device by device and bench by bench against the run folders of a
 clean-clone run, with waveforms of the loop delay at four corners and one crossing, the kick bench with
 a negative step at three corners, and the receiver's delay bench at 60 crossings of process, poly,
-supply and temperature. Rows 29 to 32 and 34 are not repaired yet. Figures in the last column come from
-the sign-off run of commit @RUN@ (``.ci/run`` on a clean clone, @DATE@), unless they name another run.
+supply and temperature. Rows 29 to 31 and 34 are not repaired yet, and row 32 only in part. Figures in
+the last column come from the sign-off run of commit 9053581 (``.ci/run`` on a clean clone, 2026-12-21),
+unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -277,16 +278,16 @@ the sign-off run of commit @RUN@ (``.ci/run`` on a clean clone, @DATE@), unless 
      - Fix
      - Covered by
    * - 28
-     - Against the settled tap step the loop took 770 to 915 ps: a push after ck fell left the band.
+     - Against the settled step a push after ck fell held the loop at 770 to 915 ps.
      - serious
      - Preamplifier before the StrongARM, tap drivers, DAC cascode, outp and outn drawn apart.
-     - Loop delay rows: @LOOP@; ``make loop-crossings``: @CROSS@.
+     - Delay rows: 364 to 622 ps; ``make loop-crossings``: at most 685 ps.
    * - 29
      - The kick bench steps the input one way only; with -2 uA the kick read 12 to 14% where the row
        read 2.5 to 7.5%.
      - serious
      - Open. The kick bench still steps +2 uA only.
-     - Row ``slicer_kick``: @KICK@, one sign.
+     - Row ``slicer_kick``: 1.1 to 3.7%, one sign.
    * - 30
      - The three sign-off runs start side by side with every core each; CI took 205 CPU-minutes and
        104 minutes on two cores.
@@ -311,10 +312,10 @@ the sign-off run of commit @RUN@ (``.ci/run`` on a clean clone, @DATE@), unless 
        row's seeds at tt.
      - serious
      - ``make`` runs the main benches with ``--samples 0``.
-     - ``make`` on a clean clone of commit @RUN@.
+     - ``make`` on a clean clone of commit 9053581.
    * - 34
      - At ss_cold a 1 after a 0 reached dout late, 805 to 880 ps after the edge, with a few mV at the
        slicer.
      - serious
      - Open; no change aimed at it.
-     - Row ``slicer_q_level``: @QLEVEL@; ``slicer_min_input``: @MININ@.
+     - Row ``slicer_q_level``: 0.7 to 2.7% at the five corners; ``slicer_min_input``: 1.53 to 2.65 mV, open.

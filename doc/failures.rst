@@ -647,4 +647,6 @@ the model's code 6 took 700 ps: tqb fell before tq rose, the tail dipped by 100 
 carried the step 2.1 mV past its settled value, against a band of 1.6 mV (``make loop-crossings``). Wider driver PMOS let the rising
 gate lead, but loaded q and qb, so a decision to 0 lost 30 ps at the ss corners, because the latch's 6 um
 pull-ups raise q and qb far more slowly than its pull-downs lower them. The pull-ups went to 10 um and
-the drivers to 10/3 um (``dfe_delay`` runs on the drawing that landed).
+the drivers to 10/3 um: 622 ps at ss_hot, and 685 ps at that crossing, where the tail still dips enough
+to carry a code-6 step past its band (``dfe_delay`` runs and ``make loop-crossings`` on the drawing that
+landed).
