@@ -43,7 +43,9 @@ Pins
    * - ``iin``
      - analog in
      - Photodiode current, into the pin. The offset loop sinks its mean.
-     - 200 fF photodiode. Run from 2 to 200 uA pp with the mean at half the swing (1 to 100 uA).
+     - 200 fF photodiode. Runs from 1 to 200 uA pp, mean at half the swing, are on nominal devices.
+       With mismatch an untrimmed part can err at the low end, and the sensitivity row, which counts
+       3 sigma of offset, gives the swing that such a part needs.
    * - ``clk``
      - digital in
      - Sampling clock. The rising edge samples the slicer input.
@@ -342,9 +344,12 @@ These were not run, and no figure here covers them:
 - Noise in the time domain. ngspice's devices are silent in a transient, so every noise figure is an
   estimate from .noise of the receiver with the clock stopped. The slicer's own noise, which only a
   periodic noise analysis would give, is not in it, and the PRBS7 runs have no noise.
-- Clock jitter, supply noise and mismatch in the PRBS7 runs. Mismatch enters the offset, residual offset,
-  tap DAC and loop delay rows, the sensitivity (10 seeds at each corner), and the BER plot's curve at a
-  3 sigma offset.
+- Clock jitter and supply noise in the PRBS7 runs, whose sign-off runs are on nominal devices. With
+  mismatch, PRBS7 at 2 uA pp errs on some parts at tt: of the first ten seeds, seeds 5 and 10 made 16 and
+  43 errors in 127 bits, and seed 2's run stopped in the bench's decision-window search (design runs of
+  the prbs bench in a copy adapted to the kit's mismatch, circuits of commit 937ff15). Mismatch also
+  enters the offset, residual offset, tap DAC and loop delay rows, the sensitivity (10 seeds at each
+  corner), and the BER plot's curve at a 3 sigma offset.
 - Patterns longer than PRBS7 (one period of 127 bits after 20 bits of warm-up) and runs of identical
   digits beyond seven. The model leaves out the offset loop's high-pass, whose loop crosses unity near
   0.1 MHz.
