@@ -42,7 +42,7 @@ the model's figures and the plots.
 | offset loop low-pass corner | at most 2 MHz | 439 Hz | ff_hot |
 | start-up | at most 50 us | 17.9 us (12.7 to 17.9) | ss_cold |
 | DFE loop delay, receiver, extracted loop, settled step | at most 720 ps | 622 ps (364 to 622) | ss_hot |
-| summer plus slicer offset | sigma at most 5 mV | 3.96 mV over 30 seeds at tt; 10 seeds: 5.76 mV at ff_cold and at ff_hot | see text |
+| summer plus slicer offset | sigma at most 5 mV | 3.96 mV over 30 seeds; 10 seeds: 5.76 mV at ff_cold and at ff_hot | tt for the 30 seeds |
 | power | at most 15 mW at tt | 8.50 mW | tt |
 | model eye against transistors | at most 15% at tt | 2.1% (model 196.4 mV, transistors 192.3 mV) | tt |
 | sensitivity at 1e-12, model, best code (stretch) | at most 8 uA pp | 9.48 uA pp (5.88 to 9.48), missed at ff_cold and ff_hot | ff_hot |
