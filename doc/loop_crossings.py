@@ -11,10 +11,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+import loop_delay  # noqa: E402
 import ngspice as spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ["delay_%s_%s_%s_ps" % (decision, case, code) for code in ("code16", "model") for decision in ("one", "zero")
+CASES = [loop_delay.name(decision, case, code) for code in ("code16", "model") for decision in (True, False)
          for case in ("isolated", "running")]
 PARTS = ["first_entry_ps", "slicer_ps", "latch_ps", "summer_ps", "precharge_ps"]
 FIGURES = ["model_code", "delay_ps", "running_delay_ps"] + CASES + PARTS
